@@ -8,12 +8,20 @@ xckn ck clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xckp ck clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail bias
-xbref vbias vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=40 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A mirrored tail with about 0.64 V on its gate sits near saturation at
+* mid-scale as well, so the pair current at code 252 is about that at
+* mid-scale instead of four times it. The reference is static, about 0.27 uA.
+xbref_a bref vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbref_b vbias vss bref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbdio vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbcap vss vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* The tail gate loses channel charge when tm rises at code 252 and vbias
+* kicks up, which shortened the integration there. The bypass keeps it small.
+xbcap vss vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail
-xtail tm vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 0.89 uA/um at L=0.5, vgs=0.65 (tables/gmid_tt.csv line 167)
+xtail tm vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtsw tail ck tm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pairs, inp and vxn on the dp side
