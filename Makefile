@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VVP := build/sar_ctrl.vvp
 
-.PHONY: all netlists rtl tables logic test signoff clean
+.PHONY: all netlists generated rtl tables logic test signoff clean
 
 all: netlists rtl
 
@@ -12,6 +12,10 @@ netlists:
 	$(PYTHON) tools/write_hold_array.py
 	$(PYTHON) tools/write_dac_array.py
 	$(PYTHON) tools/write_conversion_bench.py
+
+# the committed netlists and decks must be what their scripts write
+generated: netlists
+	git diff --exit-code --stat -- spice benches
 
 rtl: $(VVP)
 
@@ -38,7 +42,7 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
-test: all logic signoff
+test: generated rtl logic signoff
 
 clean:
 	rm -rf build
