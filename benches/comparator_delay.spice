@@ -64,10 +64,10 @@ cqnh qnh 0 5f
 .save v(vddm) v(clk) v(outpm) v(outnm) v(qm) v(outph) v(outnh) v(qh) i(vddm) i(vddh) i(vkp) i(vkxp)
 .nodeset v(qm)=0 v(qnm)={vdd} v(qh)=0 v(qnh)={vdd}
 .options method=gear
-.tran 10p 190n
 
 .control
-run
+* tran runs here rather than from a .tran card, which batch mode would repeat
+tran 10p 190n
 meas tran vddv find v(vddm) at=1n
 let half = vddv/2
 meas tran dm_r trig v(clk) val=$&half rise=2 targ v(qm) val=$&half rise=1 td=60n

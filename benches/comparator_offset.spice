@@ -16,7 +16,7 @@ vss vss 0 0
 * Clock at 40 MHz to keep the run short. The trip point is tracked by a
 * successive-approximation loop, one halving step per cycle, in the
 * clock-low window after q has settled.
-.param tper=25n ncyc=12 qstep=16f cint=1p
+.param tper=25n qstep=16f cint=1p
 vclk clks 0 pulse(0 {vdd} 1n 0.3n 0.3n 11.7n {tper})
 rclk clks clk 100
 vwin win 0 pulse(0 1 16n 0.5n 0.5n 4.5n {tper})
@@ -80,10 +80,10 @@ xll outpl outnl qlow qnlow vdd vss output_latch
 .nodeset v(qmid)=0 v(qnmid)={vdd} v(qhigh)=0 v(qnhigh)={vdd} v(qlow)=0 v(qnlow)={vdd}
 .save v(dmid) v(dhigh) v(dlow) v(qmid) v(qhigh) v(qlow) v(clk)
 .options method=gear
-.tran 20p {ncyc*tper}
 
 .control
-run
+* twelve 25 ns cycles; tran runs here because batch mode would repeat a .tran card
+tran 20p 300n
 meas tran dmid_end find v(dmid) at=299n
 meas tran dhigh_end find v(dhigh) at=299n
 meas tran dlow_end find v(dlow) at=299n

@@ -121,10 +121,10 @@ xn26 tn26 vxn vref_dac vdd 0 dn u727 s1927 dac_switch
 xn27 tn27 vxn vref_dac vdd 0 dn u727 s1927 dac_switch
 
 .save v(vxp) v(vxn) v(tp0) v(tp8) v(tp9) v(tp10) v(tp14) v(tn0) v(tn8) v(tn9) v(tn10) v(tn14) i(vdd) i(vref) v(vref) v(vdd)
-.tran 0.1n 927n
 
 .control
-run
+* tran runs here rather than from a .tran card, which batch mode would repeat
+tran 0.1n 927n
 meas tran vr find v(vref) at=1n
 meas tran vs find v(vdd) at=1n
 let lsb = 2*vr/256

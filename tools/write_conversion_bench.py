@@ -61,7 +61,9 @@ def deck(title, frames, stimulus, core, saved, measures, report, includes=("spic
              ".save v(vdd) v(vref) i(vdd) i(vref) " + " ".join(saved),
              "* KLU factors this matrix of some 28,000 equations five times faster than the default solver.",
              ".option method=gear klu",
-             f".tran 1n {end + 10}n", "", *measures, "", ".control", "run", *report, ".endc", ".end"]
+             "", ".control",
+             "* The transient runs here and not from a .tran card, which batch mode would run a second time.",
+             f"tran 1n {end + 10}n", *measures, *report, ".endc", ".end"]
     return "\n".join(lines) + "\n", end
 
 
@@ -95,12 +97,12 @@ def conversion():
 
     # code bits, read in the middle of each DONE strobe
     for frame in range(len(INPUTS)):
-        at = FIRST_FRAME + frame * FRAME + 15 * PERIOD + PERIOD / 2
-        measures += [f".meas tran bit{bit}_{frame} find v(code{bit}) at={at}n" for bit in range(8)]
-    measures += [f".meas tran vdd_charge integ i(vdd) from={start}n to={stop}n",
-                 f".meas tran vref_charge integ i(vref) from={start}n to={stop}n",
-                 f".meas tran vdd_volts find v(vdd) at={stop}n",
-                 f".meas tran vref_volts find v(vref) at={stop}n"]
+        measures += [f"meas tran done_{frame} when v(done)=0.9 rise={frame + 1}", f"let read_{frame} = done_{frame} + 31n"]
+        measures += [f"meas tran bit{bit}_{frame} find v(code{bit}) at=$&read_{frame}" for bit in range(8)]
+    measures += [f"meas tran vdd_charge integ i(vdd) from={start}n to={stop}n",
+                 f"meas tran vref_charge integ i(vref) from={start}n to={stop}n",
+                 f"meas tran vdd_volts find v(vdd) at={stop}n",
+                 f"meas tran vref_volts find v(vref) at={stop}n"]
     report, errors = [], []
     for frame, (code, _) in enumerate(INPUTS):
         bits = " + ".join(f"{1 << bit}*(bit{bit}_{frame} > 0.8)" for bit in range(8))
@@ -140,8 +142,8 @@ def dac_levels():
              controller("vdd", [f"force{bit}" for bit in range(7, -1, -1)])]
     measures = []
     for frame, code in enumerate(DAC_CODES):
-        at = FIRST_FRAME + frame * FRAME + 15 * PERIOD + 20
-        measures += [f".meas tran vxp_{code} find v(vxp) at={at}n", f".meas tran vxn_{code} find v(vxn) at={at}n"]
+        measures += [f"meas tran done_{code} when v(done)=0.9 rise={frame + 1}", f"let read_{code} = done_{code} + 20n",
+                     f"meas tran vxp_{code} find v(vxp) at=$&read_{code}", f"meas tran vxn_{code} find v(vxn) at=$&read_{code}"]
     report = [f"let level_{code} = vxp_{code} - vxn_{code}" for code in DAC_CODES]
     report += [f"let lsb = {LSB}",
                "let slope = (level_255 - level_0) / 255",
