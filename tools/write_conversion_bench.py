@@ -76,7 +76,7 @@ def controller(test, force_bits):
 def worst(names, target):
     lines = [f"let {target} = {names[0]}"]
     for name in names[1:]:
-        lines += [f"if {name} > {target}", f"  let {target} = {name}", "end"]
+        lines += [f"if {name} gt {target}", f"  let {target} = {name}", "end"]
     return lines
 
 
@@ -105,7 +105,7 @@ def conversion():
                  f"meas tran vref_volts find v(vref) at={stop}n"]
     report, errors = [], []
     for frame, (code, _) in enumerate(INPUTS):
-        bits = " + ".join(f"{1 << bit}*(bit{bit}_{frame} > 0.8)" for bit in range(8))
+        bits = " + ".join(f"{1 << bit}*(bit{bit}_{frame} gt 0.8)" for bit in range(8))
         report += [f"let code_{frame} = {bits}", f"let error_{frame} = abs(code_{frame} - {code})"]
         errors.append(f"error_{frame}")
     report += worst(errors, "max_error_lsb")

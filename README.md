@@ -20,10 +20,12 @@ Every figure below is from the schematic (no block is drawn yet), at the corner 
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| conversion_typical | at most 1 LSB | RESULT_CONVERSION | schematic, `signoff sim signoff/sar_adc.toml conversion --corner tt` |
-| power | at most 40 uW | RESULT_POWER | schematic, same run |
-| comparator_noise | at most 1.2 mV | 1.70 mV (estimate from .noise, code-252 point) | schematic, `signoff sim signoff/sar_adc.toml comparator_noise --corner tt` |
-| comparator_offset | sigma at most 5 mV | RESULT_OFFSET | schematic, 30 fixed seeds at tt |
+| conversion_typical | at most 1 LSB | 1 LSB (codes 3, 252, 39, 127, 128, 149, 196 and 214 for 3, 252, 40, 127, 128, 150, 196 and 213) | schematic, `signoff sim signoff/sar_adc.toml conversion --corner tt` |
+| power | at most 40 uW | 40.3 uW (VDD 24.6 uW, VREF 15.7 uW), not met | schematic, same run |
+| comparator_noise | at most 1.2 mV | 1.15 mV at tt, 0.85 mV at ss_cold, 1.72 mV at ff_hot, not met (estimate from .noise, code-252 point) | schematic, `signoff sim signoff/sar_adc.toml comparator_noise --corner CORNER` |
+| comparator_offset | sigma at most 5 mV | 4.45 mV at the code-252 point | schematic, `signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30` |
+| dac_levels | at most 0.5 LSB | 0.66 LSB at code 192, Cp/Cu 0.091, not met; on the schematic array, the extracted array does not exist yet | schematic, `signoff sim signoff/sar_adc.toml dac_levels --corner tt` |
+| dac_gain_error | reported | -0.23 LSB | schematic, same run |
 
 ## Running it
 
