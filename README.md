@@ -24,7 +24,7 @@ Every figure below is from the schematic (no block is drawn yet), at the corner 
 | power | at most 40 uW | 40.3 uW (VDD 24.6 uW, VREF 15.7 uW), not met | schematic, same run |
 | comparator_noise | at most 1.2 mV | 1.15 mV at tt, 0.85 mV at ss_cold, 1.72 mV at ff_hot, not met (estimate from .noise, code-252 point) | schematic, `signoff sim signoff/sar_adc.toml comparator_noise --corner CORNER` |
 | comparator_offset | sigma at most 5 mV | 4.45 mV at the code-252 point | schematic, `signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30` |
-| dac_levels | at most 0.5 LSB | 0.66 LSB at code 192, Cp/Cu 0.091, not met; on the schematic array, the extracted array does not exist yet | schematic, `signoff sim signoff/sar_adc.toml dac_levels --corner tt` |
+| dac_levels | at most 0.5 LSB | 0.66 LSB at code 192 at tt (5.48 LSB at ss_cold), Cp/Cu 0.091, not met; on the schematic array, the extracted array does not exist yet | schematic, `signoff run signoff/sar_adc.toml` (CI) |
 | dac_gain_error | reported | -0.23 LSB | schematic, same run |
 
 ## Running it
@@ -57,3 +57,5 @@ and CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | tables/ | gm/ID and inverter delay tables at the three corners, written by `make tables` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review and the notes on design failures |
+
+A whole `signoff run` takes about 38 minutes on 8 cores, most of it in the three converter transients (about 37 minutes and 3.9 GB each), so CI is over its 30-minute aim. At ss_cold the converter misses (code 3 reads 63), and the slow corner is the next step together with the drivers' power.
