@@ -4,6 +4,8 @@ and benches/dac_levels.spice (test-mode levels read while the comparator is in r
 
 from pathlib import Path
 
+from write_top import controls
+
 ROOT = Path(__file__).resolve().parent.parent
 UNITS = 28
 VREF = 1.5
@@ -64,7 +66,7 @@ def deck(title, frames, stimulus, core, saved, measures, report, includes=("spic
              "", ".control",
              "* The transient runs here and not from a .tran card, which batch mode would run a second time.",
              f"tran 1n {end + 10}n", *measures, *report, ".endc", ".end"]
-    return "\n".join(lines) + "\n", end
+    return "\n".join(lines) + "\n"
 
 
 def controller(test, force_bits):
@@ -88,9 +90,7 @@ def conversion():
                 "rinp inp_source inp 2k",
                 "rinn inn_source inn 2k"]
     core = ["* converter and controller",
-            "xadc vdd vss vref inp inn clk track sample hold_short comp_en vx_short "
-            + " ".join(f"up{i}" for i in range(UNITS)) + " " + " ".join(f"dn{i}" for i in range(UNITS)) + " "
-            + " ".join(f"sh{i}" for i in range(UNITS)) + " " + GROUPS + " dec sar_adc",
+            "xadc vdd vss vref inp inn clk " + " ".join(controls()) + " dec sar_adc",
             controller("vss", ["vss"] * 8)]
     start, stop = FIRST_FRAME, FIRST_FRAME + len(INPUTS) * FRAME
     measures = []
@@ -115,7 +115,7 @@ def conversion():
                "print " + " ".join(f"code_{frame}" for frame in range(len(INPUTS))),
                "print max_error_lsb power_uw vdd_power_uw vref_power_uw"]
     saved = ["v(dec)", "v(done)", "v(xadc.vxp)", "v(xadc.vxn)", "v(xadc.vhp)", "v(xadc.vhn)"] + [f"v(code{bit})" for bit in range(8)]
-    return deck("SAR ADC conversion of eight fixed inputs on transistors", len(INPUTS), stimulus, core, saved, measures, report)[0]
+    return deck("SAR ADC conversion of eight fixed inputs on transistors", len(INPUTS), stimulus, core, saved, measures, report)
 
 
 def dac_levels():
@@ -160,7 +160,7 @@ def dac_levels():
                "print level_error_lsb gain_error_lsb cp_cu"]
     saved = ["v(vxp)", "v(vxn)", "v(dec)", "v(done)"]
     return deck("SAR ADC test-mode DAC levels on transistors", len(DAC_CODES), stimulus, core, saved, measures, report,
-                ("benches/controller.spice",))[0]
+                ("benches/controller.spice",))
 
 
 if __name__ == "__main__":
