@@ -1,9 +1,10 @@
 // SAR controller for the charge-sharing averaging DAC.
-// A frame is 16 clock cycles. Every register moves on the falling clock edge, when the
-// comparator has resolved and starts its reset, so each decision is read and the DAC and
-// hold switches change while the comparator sits in reset. Each DAC unit carries the
-// level it stores (in steps of VREF/256 on the P side), and every share joins half its
-// units from Vx with half from units that store the endpoint the last decision chose.
+// A frame is 16 clock cycles. Every register moves on the falling edge of a clock that the
+// macro delays by a few ns, so each decision is read and the DAC and hold switches change
+// after the comparator has reset. Each DAC unit carries the level it stores (in steps of
+// VREF/256 on the P side) and the side of the last share it joined from, and every share
+// joins half its units from Vx with half from units that store the chosen endpoint, picking
+// both halves evenly from the two sides of the last share.
 
 `timescale 1ns / 1ps
 
@@ -47,6 +48,7 @@ module sar_ctrl #(
   // unit state
   logic [UNITS-1:0][8:0] stored;
   logic [UNITS-1:0] at_vx;
+  logic [UNITS-1:0] from_stored_side;
 
   // search state
   logic [8:0] low, high, trial;
@@ -54,6 +56,7 @@ module sar_ctrl #(
   logic       test_mode;
   logic [7:0] forced;
   logic       last_upper;
+  logic       converted;
 
   // units taken by a share or a charge
   function automatic logic [UNITS-1:0] first_units(input logic [UNITS-1:0] candidates, input int count);
@@ -65,6 +68,27 @@ module sar_ctrl #(
         first_units[i] = 1'b1;
         taken++;
       end
+  endfunction
+
+  // Units that joined from one side of a share carry the same charge however far it settled,
+  // so a set picked evenly from both sides carries the right total. The odd unit comes from
+  // the stored side.
+  function automatic logic [UNITS-1:0] balanced_units(input logic [UNITS-1:0] candidates, input int count);
+    int stored_count, vx_count, stored_wanted, vx_wanted;
+    stored_count = $countones(candidates & from_stored_side);
+    vx_count = $countones(candidates & ~from_stored_side);
+    stored_wanted = (count + 1) / 2;
+    vx_wanted = count / 2;
+    if (stored_wanted > stored_count) begin
+      vx_wanted += stored_wanted - stored_count;
+      stored_wanted = stored_count;
+    end
+    if (vx_wanted > vx_count) begin
+      stored_wanted += vx_wanted - vx_count;
+      vx_wanted = vx_count;
+    end
+    balanced_units = first_units(candidates & from_stored_side, stored_wanted)
+                   | first_units(candidates & ~from_stored_side, vx_wanted);
   endfunction
 
   function automatic logic [UNITS-1:0] storing(input logic [8:0] level);
@@ -118,9 +142,12 @@ module sar_ctrl #(
 
   always_ff @(negedge clk or posedge reset) begin
     if (reset) begin
-      cycle <= 4'd13;
+      // Samplers and hold units wait in hold with the hold short closed, so the bootstrap
+      // capacitors charge, and the first edge after release starts a full track phase.
+      cycle <= 4'd12;
       for (int i = 0; i < UNITS; i++) stored[i] <= RAIL_LOW;
       at_vx <= '0;
+      from_stored_side <= '0;
       low <= RAIL_LOW;
       high <= RAIL_HIGH;
       trial <= MID;
@@ -129,12 +156,13 @@ module sar_ctrl #(
       test_mode <= 1'b0;
       forced <= '0;
       last_upper <= 1'b0;
+      converted <= 1'b0;
       code <= '0;
       done <= 1'b0;
       dec_out <= 1'b0;
       join_group <= '0;
-      track <= 1'b1;
-      sample <= 1'b1;
+      track <= 1'b0;
+      sample <= 1'b0;
       hold_short <= 1'b1;
       comp_en <= 1'b0;
       vx_short <= 1'b0;
@@ -155,35 +183,49 @@ module sar_ctrl #(
       end
 
       case (next_cycle)
-        // preset to the rail nearest the last level; take the test request
-        4'd15: begin
-          test_mode <= test;
-          forced <= force_code;
-          for (int i = 0; i < UNITS; i++) stored[i] <= last_upper ? RAIL_HIGH : RAIL_LOW;
+        // last decision; preset each side to the rail nearest its last level and track
+        4'd13: begin
+          last_upper <= test_mode ? forced[7] : decisions[6];
+          for (int i = 0; i < UNITS; i++)
+            stored[i] <= (test_mode ? forced[7] : decisions[6]) ? RAIL_HIGH : RAIL_LOW;
           at_vx <= '0;
+          join_group <= '0;
+          track <= 1'b1;
+          sample <= 1'b1;
+          hold_short <= 1'b1;
         end
 
-        // first level: every unit on Vx, Vxp shorted to Vxn
-        4'd0: begin
+        // result out; first level: every unit on Vx, Vxp shorted to Vxn
+        4'd14: begin
+          code <= decisions;
+          done <= converted;
           for (int i = 0; i < UNITS; i++) stored[i] <= MID;
           at_vx <= '1;
+          from_stored_side <= '0;
           vx_short <= 1'b1;
           low <= RAIL_LOW;
           high <= RAIL_HIGH;
           trial <= MID;
         end
-        4'd1: vx_short <= 1'b0;
 
-        // sampling instant; the hold tops join
-        4'd3: begin
+        // the test request
+        4'd0: begin
+          test_mode <= test;
+          forced <= force_code;
+        end
+
+        // sampling instant; the short opens and the hold tops join
+        4'd2: begin
           sample <= 1'b0;
           track <= 1'b0;
           hold_short <= 1'b0;
           join_group <= '1;
+          vx_short <= 1'b0;
         end
 
         // d7: a quarter of the units go to the chosen rail, or all of them for code 0
-        4'd4:
+        4'd4: begin
+          converted <= 1'b1;
           if (building) begin
             logic [UNITS-1:0] charged;
             charged = test_mode && forced == 8'd0 ? at_vx : first_units(at_vx, 7);
@@ -191,6 +233,7 @@ module sar_ctrl #(
               if (charged[i]) stored[i] <= endpoint;
             at_vx <= at_vx & ~charged;
           end
+        end
 
         // d6: a rail endpoint is charged on every free unit
         4'd6:
@@ -198,20 +241,10 @@ module sar_ctrl #(
             for (int i = 0; i < UNITS; i++)
               if (!at_vx[i]) stored[i] <= endpoint;
 
-        // last decision; start tracking the next sample
-        4'd13: begin
-          code <= {decisions[6:0], dec};
-          done <= 1'b1;
-          last_upper <= test_mode ? forced[7] : decisions[6];
-          join_group <= '0;
-          track <= 1'b1;
-          sample <= 1'b1;
-          hold_short <= 1'b1;
-        end
         default: ;
       endcase
 
-      // shares: half the units from Vx, half storing the endpoint
+      // shares: half the units from Vx, half storing the endpoint, both picked evenly
       if (share_units(next_cycle) != 0 && building) begin
         logic [UNITS-1:0] from_vx, from_store;
         logic [8:0] target, level;
@@ -219,10 +252,13 @@ module sar_ctrl #(
         half = share_units(next_cycle) / 2;
         target = next_cycle == 4'd5 || next_cycle == 4'd7 ? held_endpoint : endpoint;
         level = (trial + target) >> 1;
-        from_vx = first_units(at_vx, half);
-        from_store = first_units(storing(target), half);
+        from_vx = balanced_units(at_vx, half);
+        from_store = balanced_units(storing(target), half);
         for (int i = 0; i < UNITS; i++)
-          if (from_vx[i] || from_store[i]) stored[i] <= level;
+          if (from_vx[i] || from_store[i]) begin
+            stored[i] <= level;
+            from_stored_side[i] <= from_store[i];
+          end
         at_vx <= from_vx | from_store;
         trial <= level;
 

@@ -22,6 +22,50 @@ module sar_ctrl_tb;
   int failures = 0, checks = 0;
   int on_vx;
 
+  // side of the last share each unit joined from, 1 for the stored side
+  logic [UNITS-1:0] previous_sh = '0, stored_side = '0;
+  int balance_checks = 0;
+
+  // units from the stored side that an even pick of count units takes
+  function automatic int even_pick(input int count, input int stored_available, input int vx_available);
+    int wanted;
+    wanted = (count + 1) / 2;
+    if (wanted < count - vx_available) wanted = count - vx_available;
+    if (wanted > stored_available) wanted = stored_available;
+    return wanted;
+  endfunction
+
+  task automatic check_pick(input string what, input logic [UNITS-1:0] picked, input logic [UNITS-1:0] candidates);
+    int expected;
+    expected = even_pick($countones(picked), $countones(candidates & stored_side),
+                         $countones(candidates & ~stored_side));
+    balance_checks++;
+    if ($countones(picked & stored_side) != expected || (picked & ~candidates) != '0) begin
+      failures++;
+      $display("FAIL %s takes %0d of %0d units from the stored side, %0d expected, at %0t", what,
+               $countones(picked & stored_side), $countones(picked), expected, $time);
+    end
+  endtask
+
+  // every unit kept on Vx and every unit taken from storage is picked evenly
+  always @(negedge clk) begin
+    logic [UNITS-1:0] joined, kept, storing_level;
+    #4;
+    joined = sh & ~previous_sh;
+    kept = sh & previous_sh;
+    if (previous_sh != '0 && (joined != '0 || kept != previous_sh)) begin
+      check_pick("release", kept, previous_sh);
+      if (joined != '0) begin
+        real level;
+        for (int i = 0; i < UNITS; i++) if (joined[i]) level = unit_level[i];
+        for (int i = 0; i < UNITS; i++) storing_level[i] = !previous_sh[i] && unit_level[i] == level;
+        check_pick("store pick", joined, storing_level);
+      end
+    end
+    if (joined != '0) stored_side = previous_sh == '0 ? '0 : (stored_side & ~sh) | joined;
+    previous_sh = sh;
+  end
+
   always @(negedge clk) begin
     real charge;
     #5;
@@ -47,6 +91,10 @@ module sar_ctrl_tb;
 
   // ideal comparator, resolved on the rising edge
   always @(posedge clk) if (comp_en) dec <= input_level > vx;
+
+  // the level a test frame holds for its last decision, before the preset
+  real held_level;
+  always @(posedge clk) if (dut.cycle == 4'd12) held_level = vx;
 
   // units on Vx at each decision, by the allocation
   int expected_units [8] = '{28, 14, 10, 6, 4, 4, 2, 2};
@@ -91,15 +139,14 @@ module sar_ctrl_tb;
     for (int c = 0; c < 256; c++) begin
       force_code = c[7:0];
       frame_end();
-      @(posedge clk);
-      #1;
       checks++;
-      if (vx != real'(c)) begin
+      if (held_level != real'(c)) begin
         failures++;
-        $display("FAIL forced code %0d built %0f", c, vx);
+        $display("FAIL forced code %0d built %0f", c, held_level);
       end
     end
 
+    $display("balance_checks = %0d", balance_checks);
     $display("logic_checks = %0d", checks);
     $display("logic_failures = %0d", failures);
     $finish;
