@@ -1,5 +1,4 @@
 * comparator decision time and power
-.param vdd=1.8 vref=1.5
 .param dd=1.17m rsrc=1k cload=1p
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -1,5 +1,4 @@
 * comparator input-referred noise, estimate from .noise
-.param vdd=1.8 vref=1.5
 .param rsrc=1k cload=1p
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -76,7 +75,7 @@ xlcl outpcl outncl qcl qbcl vdd vss output_latch
 .control
 * integration time
 save v(clk) v(vdd) v(xtm.ai) v(xtm.bi) v(xth.ai) v(xth.bi)
-tran 10p 20n
+tran 10p 32n
 meas tran vddv find v(vdd) at=1n
 let half = vddv/2
 let cmlevel = vddv - 0.4

@@ -1,5 +1,4 @@
 * comparator offset at mid-scale, code 252 and code 3
-.param vdd=1.8 vref=1.5
 .param rsrc=1k cload=1p
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm

@@ -15,14 +15,18 @@ xbref_a bref vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218
 xbref_b vbias vss bref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbdio vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* The tail gate loses channel charge when tm rises at code 252 and vbias
-* kicks up, which shortened the integration there. The bypass keeps it small.
+* The mirror's source swings at every clock edge and couples into vbias
+* through the gate. The bypass keeps the kick small.
 xbcap vss vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail
+* The clock switch sits below the mirror. Above it, the mirror's drain was
+* pulled to ground in reset and took its charge from dp and dn at each clock
+* rise, most at code 252 where the common source sits highest, which cut
+* the integration there to 2.1 ns at ff_hot.
 * 0.89 uA/um at L=0.5, vgs=0.65 (tables/gmid_tt.csv line 167)
-xtail tm vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtsw tail ck tm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail tail vbias tm vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtsw tm ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pairs, inp and vxn on the dp side
 * Only two devices conduct near full scale, so W*L sets the offset there.
@@ -30,6 +34,12 @@ xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps
 xvxn dp vxn tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xvxp dn vxp tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* integration capacitance
+* About 8 fF each, which brings code 252 to 6 ns at ff_hot. The ss_cold
+* decision grows by about 0.3 ns per fF here, so keep it small.
+xcint_p vss dp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcint_n vss dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * regenerative latch
 xlatn_a ai bi dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
