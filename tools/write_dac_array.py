@@ -6,8 +6,6 @@ from pathlib import Path
 UNITS = 28
 WIDTH = 15.3
 LENGTH = 15.3
-TOP_WIRE_FF = 5
-VX_WIRE_FF = 8
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "spice" / "dac_array.spice"
@@ -27,13 +25,6 @@ def main():
             lines.append(
                 f"Xc{side}{i} t{side}{i} vss sky130_fd_pr__cap_mim_m3_1 w={WIDTH} l={LENGTH}"
             )
-
-    lines += ["", "* wire-load estimates until the array is drawn"]
-    for i in range(UNITS):
-        for side in ("p", "n"):
-            lines.append(f"Cw{side}{i} t{side}{i} vss {TOP_WIRE_FF}f")
-    lines.append(f"Cwvxp vxp vss {VX_WIRE_FF}f")
-    lines.append(f"Cwvxn vxn vss {VX_WIRE_FF}f")
 
     lines += ["", ".ends dac_array", ""]
     OUTPUT.write_text("\n".join(lines))
