@@ -1,97 +1,111 @@
-* Hold sampling testbench, both sides with samplers and hold arrays
+* Hold sampling testbench, both sides with samplers, hold units and the hold short
 
-.param vdd=1.8 vref=1.5
+* VDD and VREF come from the corner, so the deck sets no .param of its own.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/sampler.spice
+.include spice/hold_driver.spice
 .include spice/hold_switch_direct.spice
 .include spice/hold_switch_flipped.spice
 .include spice/hold_array.spice
+.include spice/vx_short.spice
+.include spice/comparator.spice
 
-* supplies
-vsupply vdd 0 {vdd}
-vreference vref 0 {vref}
+* supplies from a ramp, so the bench starts from power-up; the inputs follow once it is up
+vsupply vdd 0 pwl(0 0 200n {vdd})
+vreference vref 0 pwl(0 0 200n {vref})
 
-* inputs through the 2 kOhm source
-* Every test frame follows one far from it, so each track phase starts from a full-scale step.
-vinp inpsource 0 pwl(0n 0.0176 200n 0.0176 201n 1.4766 1200n 1.4766 1201n 0.0176 2200n 0.0176 2201n 0.7 3200n 0.7 3201n 0.0176 4200n 0.0176 4201n 1.5 5200n 1.5 5201n 0.0176 6200n 0.0176 6201n 1.0 7200n 1.0 7201n 1.4766 8200n 1.4766 8201n 0.75)
-vinn innsource 0 pwl(0n 1.4824 200n 1.4824 201n 0.0234 1200n 0.0234 1201n 1.4824 2200n 1.4824 2201n 0.0 3200n 0.0 3201n 1.4824 4200n 1.4824 4201n 0.25 5200n 0.25 5201n 1.4824 6200n 1.4824 6201n 0.2 7200n 0.2 7201n 0.0234 8200n 0.0234 8201n 0.75)
+* inputs through the 2 kOhm sources; frames 1 and 2 step an input by nearly full scale,
+* so their track phases show the settling
+* frame 0: code 3, INP 0.02051 V, INN 1.47949 V
+* frame 1: code 252, INP 1.47949 V, INN 0.02051 V
+* frame 2: code 128, INP 0.00586 V, INN 0 V
+* frame 3: code 196, INP 1.00273 V, INN 0.2 V
+* frame 4: code 150, INP 0.26367 V, INN 0 V
+* frame 5: full scale, INP 1.5 V, INN 0 V
+vinp inpsource 0 pwl(0 0 400n 0 401n 0.02051 2500n 0.02051 2501n 1.47949 3500n 1.47949 3501n 0.00586 4500n 0.00586 4501n 1.00273 5500n 1.00273 5501n 0.26367 6500n 0.26367 6501n 1.5)
+vinn innsource 0 pwl(0 0 400n 0 401n 1.47949 2500n 1.47949 2501n 0.02051 3500n 0.02051 3501n 0 4500n 0 4501n 0.2 5500n 0.2 5501n 0 6500n 0 6501n 0)
 rinp inpsource inp 2k
 rinn innsource inn 2k
 
-* controls, 1 us frame
-* The run opens in hold so the bootstrap capacitors are charged before the first track phase.
-vtrack track 0 pulse(0 {vdd} 200n 0.3n 0.3n 343.7n 1000n)
-vsample sample 0 pulse(0 {vdd} 200n 0.3n 0.3n 343.7n 1000n)
-vjoina joina 0 pulse(0 {vdd} 544n 0.3n 0.3n 124.7n 1000n)
-vjoinb joinb 0 pulse(0 {vdd} 544n 0.3n 0.3n 187.2n 1000n)
-vjoinc joinc 0 pulse(0 {vdd} 544n 0.3n 0.3n 249.7n 1000n)
-vjoind joind 0 pulse(0 {vdd} 544n 0.3n 0.3n 312.2n 1000n)
-vjoine joine 0 pulse(0 {vdd} 544n 0.3n 0.3n 374.7n 1000n)
-vjoinf joinf 0 pulse(0 {vdd} 544n 0.3n 0.3n 655.7n 1000n)
+* Frame 2 keeps every unit joined to the end, so its hold node has a settled value.
+* controls as the controller drives them: reset in hold with the short closed, then
+* each frame tracks for 312.5 ns and joins every group on the sampling edge
+vtrack track 0 pwl(0 0 1500n 0 1500.2n {vdd} 1812.5n {vdd} 1812.7n 0 2500n 0 2500.2n {vdd} 2812.5n {vdd} 2812.7n 0 3500n 0 3500.2n {vdd} 3812.5n {vdd} 3812.7n 0 4500n 0 4500.2n {vdd} 4812.5n {vdd} 4812.7n 0 5500n 0 5500.2n {vdd} 5812.5n {vdd} 5812.7n 0 6500n 0 6500.2n {vdd} 6812.5n {vdd} 6812.7n 0)
+vsample sample 0 pwl(0 0 1500n 0 1500.2n {vdd} 1812.5n {vdd} 1812.7n 0 2500n 0 2500.2n {vdd} 2812.5n {vdd} 2812.7n 0 3500n 0 3500.2n {vdd} 3812.5n {vdd} 3812.7n 0 4500n 0 4500.2n {vdd} 4812.5n {vdd} 4812.7n 0 5500n 0 5500.2n {vdd} 5812.5n {vdd} 5812.7n 0 6500n 0 6500.2n {vdd} 6812.5n {vdd} 6812.7n 0)
+vshort hold_short 0 pwl(0 0 200n {vdd} 1812.5n {vdd} 1812.7n 0 2500n 0 2500.2n {vdd} 2812.5n {vdd} 2812.7n 0 3500n 0 3500.2n {vdd} 3812.5n {vdd} 3812.7n 0 4500n 0 4500.2n {vdd} 4812.5n {vdd} 4812.7n 0 5500n 0 5500.2n {vdd} 5812.5n {vdd} 5812.7n 0 6500n 0 6500.2n {vdd} 6812.5n {vdd} 6812.7n 0 7500n 0 7500.2n {vdd})
+vjoin0 join0 0 pwl(0 0 1812.5n 0 1812.7n {vdd} 1937.5n {vdd} 1937.7n 0 2812.5n 0 2812.7n {vdd} 2937.5n {vdd} 2937.7n 0 3812.5n 0 3812.7n {vdd} 4500n {vdd} 4500.2n 0 4812.5n 0 4812.7n {vdd} 4937.5n {vdd} 4937.7n 0 5812.5n 0 5812.7n {vdd} 5937.5n {vdd} 5937.7n 0 6812.5n 0 6812.7n {vdd} 6937.5n {vdd} 6937.7n 0)
+vjoin1 join1 0 pwl(0 0 1812.5n 0 1812.7n {vdd} 2062.5n {vdd} 2062.7n 0 2812.5n 0 2812.7n {vdd} 3062.5n {vdd} 3062.7n 0 3812.5n 0 3812.7n {vdd} 4500n {vdd} 4500.2n 0 4812.5n 0 4812.7n {vdd} 5062.5n {vdd} 5062.7n 0 5812.5n 0 5812.7n {vdd} 6062.5n {vdd} 6062.7n 0 6812.5n 0 6812.7n {vdd} 7062.5n {vdd} 7062.7n 0)
+vjoin2 join2 0 pwl(0 0 1812.5n 0 1812.7n {vdd} 2187.5n {vdd} 2187.7n 0 2812.5n 0 2812.7n {vdd} 3187.5n {vdd} 3187.7n 0 3812.5n 0 3812.7n {vdd} 4500n {vdd} 4500.2n 0 4812.5n 0 4812.7n {vdd} 5187.5n {vdd} 5187.7n 0 5812.5n 0 5812.7n {vdd} 6187.5n {vdd} 6187.7n 0 6812.5n 0 6812.7n {vdd} 7187.5n {vdd} 7187.7n 0)
+vjoin3 join3 0 pwl(0 0 1812.5n 0 1812.7n {vdd} 2312.5n {vdd} 2312.7n 0 2812.5n 0 2812.7n {vdd} 3312.5n {vdd} 3312.7n 0 3812.5n 0 3812.7n {vdd} 4500n {vdd} 4500.2n 0 4812.5n 0 4812.7n {vdd} 5312.5n {vdd} 5312.7n 0 5812.5n 0 5812.7n {vdd} 6312.5n {vdd} 6312.7n 0 6812.5n 0 6812.7n {vdd} 7312.5n {vdd} 7312.7n 0)
+vjoin4 join4 0 pwl(0 0 1812.5n 0 1812.7n {vdd} 2437.5n {vdd} 2437.7n 0 2812.5n 0 2812.7n {vdd} 3437.5n {vdd} 3437.7n 0 3812.5n 0 3812.7n {vdd} 4500n {vdd} 4500.2n 0 4812.5n 0 4812.7n {vdd} 5437.5n {vdd} 5437.7n 0 5812.5n 0 5812.7n {vdd} 6437.5n {vdd} 6437.7n 0 6812.5n 0 6812.7n {vdd} 7437.5n {vdd} 7437.7n 0)
+vjoin5 join5 0 pwl(0 0 1812.5n 0 1812.7n {vdd} 2500n {vdd} 2500.2n 0 2812.5n 0 2812.7n {vdd} 3500n {vdd} 3500.2n 0 3812.5n 0 3812.7n {vdd} 4500n {vdd} 4500.2n 0 4812.5n 0 4812.7n {vdd} 5500n {vdd} 5500.2n 0 5812.5n 0 5812.7n {vdd} 6500n {vdd} 6500.2n 0 6812.5n 0 6812.7n {vdd} 7500n {vdd} 7500.2n 0)
 
 * samplers
 xsamplep inp busp track vdd 0 sampler
 xsamplen inn busn track vdd 0 sampler
 
-* P side hold switches
-xdp0 hp0 bp0 vhp busp vdd 0 track sample joina hold_switch_direct
-xdp1 hp1 bp1 vhp busp vdd 0 track sample joina hold_switch_direct
-xdp2 hp2 bp2 vhp busp vdd 0 track sample joina hold_switch_direct
-xdp3 hp3 bp3 vhp busp vdd 0 track sample joina hold_switch_direct
-xdp4 hp4 bp4 vhp busp vdd 0 track sample joina hold_switch_direct
-xdp5 hp5 bp5 vhp busp vdd 0 track sample joina hold_switch_direct
-xdp6 hp6 bp6 vhp busp vdd 0 track sample joina hold_switch_direct
-xdp7 hp7 bp7 vhp busp vdd 0 track sample joinb hold_switch_direct
-xdp8 hp8 bp8 vhp busp vdd 0 track sample joinb hold_switch_direct
-xdp9 hp9 bp9 vhp busp vdd 0 track sample joinc hold_switch_direct
-xdp10 hp10 bp10 vhp busp vdd 0 track sample joinc hold_switch_direct
-xdp11 hp11 bp11 vhp busp vdd 0 track sample joind hold_switch_direct
-xdp12 hp12 bp12 vhp busp vdd 0 track sample joine hold_switch_direct
-xdp13 hp13 bp13 vhp busp vdd 0 track sample joinf hold_switch_direct
-xfp14 hp14 bp14 vhp inn vref vdd 0 track sample joina hold_switch_flipped
-xfp15 hp15 bp15 vhp inn vref vdd 0 track sample joina hold_switch_flipped
-xfp16 hp16 bp16 vhp inn vref vdd 0 track sample joina hold_switch_flipped
-xfp17 hp17 bp17 vhp inn vref vdd 0 track sample joina hold_switch_flipped
-xfp18 hp18 bp18 vhp inn vref vdd 0 track sample joina hold_switch_flipped
-xfp19 hp19 bp19 vhp inn vref vdd 0 track sample joina hold_switch_flipped
-xfp20 hp20 bp20 vhp inn vref vdd 0 track sample joina hold_switch_flipped
-xfp21 hp21 bp21 vhp inn vref vdd 0 track sample joinb hold_switch_flipped
-xfp22 hp22 bp22 vhp inn vref vdd 0 track sample joinb hold_switch_flipped
-xfp23 hp23 bp23 vhp inn vref vdd 0 track sample joinc hold_switch_flipped
-xfp24 hp24 bp24 vhp inn vref vdd 0 track sample joinc hold_switch_flipped
-xfp25 hp25 bp25 vhp inn vref vdd 0 track sample joind hold_switch_flipped
-xfp26 hp26 bp26 vhp inn vref vdd 0 track sample joine hold_switch_flipped
-xfp27 hp27 bp27 vhp inn vref vdd 0 track sample joinf hold_switch_flipped
+* shared hold driver
+xdriver track sample join0 join1 join2 join3 join4 join5 dtrackn dtrackp dsample dhold ftrackn ftrackp fref fhold joinn0 joinn1 joinn2 joinn3 joinn4 joinn5 joinp0 joinp1 joinp2 joinp3 joinp4 joinp5 vdd 0 hold_driver
 
-* N side hold switches
-xdn0 hn0 bn0 vhn busn vdd 0 track sample joina hold_switch_direct
-xdn1 hn1 bn1 vhn busn vdd 0 track sample joina hold_switch_direct
-xdn2 hn2 bn2 vhn busn vdd 0 track sample joina hold_switch_direct
-xdn3 hn3 bn3 vhn busn vdd 0 track sample joina hold_switch_direct
-xdn4 hn4 bn4 vhn busn vdd 0 track sample joina hold_switch_direct
-xdn5 hn5 bn5 vhn busn vdd 0 track sample joina hold_switch_direct
-xdn6 hn6 bn6 vhn busn vdd 0 track sample joina hold_switch_direct
-xdn7 hn7 bn7 vhn busn vdd 0 track sample joinb hold_switch_direct
-xdn8 hn8 bn8 vhn busn vdd 0 track sample joinb hold_switch_direct
-xdn9 hn9 bn9 vhn busn vdd 0 track sample joinc hold_switch_direct
-xdn10 hn10 bn10 vhn busn vdd 0 track sample joinc hold_switch_direct
-xdn11 hn11 bn11 vhn busn vdd 0 track sample joind hold_switch_direct
-xdn12 hn12 bn12 vhn busn vdd 0 track sample joine hold_switch_direct
-xdn13 hn13 bn13 vhn busn vdd 0 track sample joinf hold_switch_direct
-xfn14 hn14 bn14 vhn inp vref vdd 0 track sample joina hold_switch_flipped
-xfn15 hn15 bn15 vhn inp vref vdd 0 track sample joina hold_switch_flipped
-xfn16 hn16 bn16 vhn inp vref vdd 0 track sample joina hold_switch_flipped
-xfn17 hn17 bn17 vhn inp vref vdd 0 track sample joina hold_switch_flipped
-xfn18 hn18 bn18 vhn inp vref vdd 0 track sample joina hold_switch_flipped
-xfn19 hn19 bn19 vhn inp vref vdd 0 track sample joina hold_switch_flipped
-xfn20 hn20 bn20 vhn inp vref vdd 0 track sample joina hold_switch_flipped
-xfn21 hn21 bn21 vhn inp vref vdd 0 track sample joinb hold_switch_flipped
-xfn22 hn22 bn22 vhn inp vref vdd 0 track sample joinb hold_switch_flipped
-xfn23 hn23 bn23 vhn inp vref vdd 0 track sample joinc hold_switch_flipped
-xfn24 hn24 bn24 vhn inp vref vdd 0 track sample joinc hold_switch_flipped
-xfn25 hn25 bn25 vhn inp vref vdd 0 track sample joind hold_switch_flipped
-xfn26 hn26 bn26 vhn inp vref vdd 0 track sample joine hold_switch_flipped
-xfn27 hn27 bn27 vhn inp vref vdd 0 track sample joinf hold_switch_flipped
+* P side hold units, 0 to 13 direct, 14 to 27 flipped
+xdp0 hp0 bp0 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdp1 hp1 bp1 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdp2 hp2 bp2 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdp3 hp3 bp3 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdp4 hp4 bp4 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdp5 hp5 bp5 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdp6 hp6 bp6 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdp7 hp7 bp7 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn1 joinp1 hold_switch_direct
+xdp8 hp8 bp8 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn1 joinp1 hold_switch_direct
+xdp9 hp9 bp9 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn2 joinp2 hold_switch_direct
+xdp10 hp10 bp10 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn2 joinp2 hold_switch_direct
+xdp11 hp11 bp11 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn3 joinp3 hold_switch_direct
+xdp12 hp12 bp12 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn4 joinp4 hold_switch_direct
+xdp13 hp13 bp13 vhp busp vdd 0 dtrackn dtrackp dsample dhold joinn5 joinp5 hold_switch_direct
+xfp14 hp14 bp14 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfp15 hp15 bp15 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfp16 hp16 bp16 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfp17 hp17 bp17 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfp18 hp18 bp18 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfp19 hp19 bp19 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfp20 hp20 bp20 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfp21 hp21 bp21 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn1 joinp1 hold_switch_flipped
+xfp22 hp22 bp22 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn1 joinp1 hold_switch_flipped
+xfp23 hp23 bp23 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn2 joinp2 hold_switch_flipped
+xfp24 hp24 bp24 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn2 joinp2 hold_switch_flipped
+xfp25 hp25 bp25 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn3 joinp3 hold_switch_flipped
+xfp26 hp26 bp26 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn4 joinp4 hold_switch_flipped
+xfp27 hp27 bp27 vhp inn vref vdd 0 ftrackn ftrackp fref fhold joinn5 joinp5 hold_switch_flipped
+
+* N side hold units, 0 to 13 direct, 14 to 27 flipped
+xdn0 hn0 bn0 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdn1 hn1 bn1 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdn2 hn2 bn2 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdn3 hn3 bn3 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdn4 hn4 bn4 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdn5 hn5 bn5 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdn6 hn6 bn6 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn0 joinp0 hold_switch_direct
+xdn7 hn7 bn7 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn1 joinp1 hold_switch_direct
+xdn8 hn8 bn8 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn1 joinp1 hold_switch_direct
+xdn9 hn9 bn9 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn2 joinp2 hold_switch_direct
+xdn10 hn10 bn10 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn2 joinp2 hold_switch_direct
+xdn11 hn11 bn11 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn3 joinp3 hold_switch_direct
+xdn12 hn12 bn12 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn4 joinp4 hold_switch_direct
+xdn13 hn13 bn13 vhn busn vdd 0 dtrackn dtrackp dsample dhold joinn5 joinp5 hold_switch_direct
+xfn14 hn14 bn14 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfn15 hn15 bn15 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfn16 hn16 bn16 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfn17 hn17 bn17 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfn18 hn18 bn18 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfn19 hn19 bn19 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfn20 hn20 bn20 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn0 joinp0 hold_switch_flipped
+xfn21 hn21 bn21 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn1 joinp1 hold_switch_flipped
+xfn22 hn22 bn22 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn1 joinp1 hold_switch_flipped
+xfn23 hn23 bn23 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn2 joinp2 hold_switch_flipped
+xfn24 hn24 bn24 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn2 joinp2 hold_switch_flipped
+xfn25 hn25 bn25 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn3 joinp3 hold_switch_flipped
+xfn26 hn26 bn26 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn4 joinp4 hold_switch_flipped
+xfn27 hn27 bn27 vhn inp vref vdd 0 ftrackn ftrackp fref fhold joinn5 joinp5 hold_switch_flipped
 
 * hold arrays
 xarray hp0 hp1 hp2 hp3 hp4 hp5 hp6 hp7 hp8 hp9 hp10 hp11 hp12 hp13 hp14 hp15 hp16 hp17 hp18 hp19
@@ -101,52 +115,47 @@ xarray hp0 hp1 hp2 hp3 hp4 hp5 hp6 hp7 hp8 hp9 hp10 hp11 hp12 hp13 hp14 hp15 hp1
 + bp26 bp27 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 bn17 bn18
 + bn19 bn20 bn21 bn22 bn23 bn24 bn25 bn26 bn27 vhp vhn 0 hold_array
 
-* comparator inputs
-cloadp vhp 0 20f
-cloadn vhn 0 20f
+* hold short; the meter reads its leakage
+vshortmeter vhp shortp 0
+xholdshort shortp vhn hold_short vdd 0 vx_short
 
-* hold node short, on while tracking
-xshortbn shortb track 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshortbp shortb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xshortin shortn shortb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshortip shortn shortb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xshortn vhp shortn vhn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xshortp vhp shortb vhn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* comparator input in reset, Vx pair at the first level
+vclock clock 0 0
+vvx vx 0 {vref/2}
+xcomparator vhp vhn vx vx clock outp outn vdd 0 comparator
 
 .options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
-.save v(vref) v(vhp) v(vhn) v(hp0) v(bp0) v(hp14) v(bp14) v(hn0) v(bn0) v(hn14) v(bn14)
+.save v(vdd) v(vref) v(vhp) v(vhn) v(busp) v(busn) i(vshortmeter) v(dsample) v(fref) v(dtrackn) v(dtrackp) v(ftrackn) v(ftrackp) v(dhold) v(fhold) v(joinn0) v(joinp0) v(joinn5) v(joinp5) v(hp0) v(bp0) v(hp14) v(bp14) v(hn0) v(bn0) v(hn14) v(bn14)
 
 .control
-tran 0.2n 9200n 0 1n
+tran 0.2n 7500n 0 1n
 
-* test frames
-compose inplist values 1.4766 0.0176 0.7 0.0176 1.5 0.0176 1.0 1.4766 0.75
-compose innlist values 0.0234 1.4824 0.0 1.4824 0.25 1.4824 0.2 0.0234 0.75
 define larger(x, y) (x + y + abs(x - y))/2
-let lsb = 0.01172
+define smaller(x, y) (x + y - abs(x - y))/2
+let lsb = 0.0117188
+compose inplist values 0.02051 1.47949 0.00586 1.00273 0.26367 1.5
+compose innlist values 1.47949 0.02051 0 0.2 0 0
 let worsthold = 0
+let worstlast = 0
 let worsttrack = 0
-let worstside = 0
-let worstsettle = 0
 let worstcm = 0
 let sumx = 0
 let sumy = 0
 let sumxx = 0
 let sumxy = 0
+
 let k = 0
-while k < 9
-  let tstart = 200n + k*1u
-  let tsample = tstart + 343.9n
-  let tjoin = tstart + 369n
-  let theld = tstart + 468n
-  let tlast = tstart + 995n
+while k < 6
+  let tstart = 1.5e-06 + k*1e-06
+  let tsample = tstart + 3.1245e-07
+  let tdecision = tstart + 4.065e-07
+  let tlast = tstart + 9.95e-07
   let vinp = inplist[k]
   let vinn = innlist[k]
   let ideal = vinp - vinn
-  meas tran vrefnow find v(vref) at=$&tsample
-  let halfref = vrefnow/2
 
-  * track settling at the sampling instant
+  * each kind of unit against its ideal charge at the sampling instant
+  meas tran vrefnow find v(vref) at=$&tsample
   meas tran mtp0 find v(hp0) at=$&tsample
   meas tran mbp0 find v(bp0) at=$&tsample
   meas tran mtp14 find v(hp14) at=$&tsample
@@ -155,71 +164,124 @@ while k < 9
   meas tran mbn0 find v(bn0) at=$&tsample
   meas tran mtn14 find v(hn14) at=$&tsample
   meas tran mbn14 find v(bn14) at=$&tsample
-  let errp0 = mtp0 - mbp0 - vinp
-  let errp14 = mtp14 - mbp14 - (vrefnow - vinn)
-  let errn0 = mtn0 - mbn0 - vinn
-  let errn14 = mtn14 - mbn14 - (vrefnow - vinp)
-  let trackdiff = abs((errp0 + errp14 - errn0 - errn14)/2)/lsb
-  let side = larger(larger(abs(errp0), abs(errp14)), larger(abs(errn0), abs(errn14)))*1000
+  let errp = (mtp0 - mbp0 - vinp) + (mtp14 - mbp14 - vrefnow + vinn)
+  let errn = (mtn0 - mbn0 - vinn) + (mtn14 - mbn14 - vrefnow + vinp)
+  let trackerror = abs(errp - errn)/2/lsb
 
-  * held value after the join and after the last release
-  meas tran mhpj find v(vhp) at=$&tjoin
-  meas tran mhnj find v(vhn) at=$&tjoin
-  meas tran mhph find v(vhp) at=$&theld
-  meas tran mhnh find v(vhn) at=$&theld
-  meas tran mhpl find v(vhp) at=$&tlast
-  meas tran mhnl find v(vhn) at=$&tlast
-  let errheld = (mhph - mhnh - ideal)/lsb
-  let errlast = (mhpl - mhnl - ideal)/lsb
-  let settle = abs(mhpj - mhnj - mhph + mhnh)/lsb
-  let cmheld = ((mhph + mhnh)/2 - halfref)*1000
-  let cmlast = ((mhpl + mhnl)/2 - halfref)*1000
-  echo frame $&k inp $&vinp inn $&vinn : held_error_lsb $&errheld last_error_lsb $&errlast cm_error_mv $&cmheld $&cmlast join_settle_lsb $&settle track_lsb $&trackdiff track_side_mv $&side
-
+  * held difference at the first decision and at the end of the frame
+  meas tran hpd find v(vhp) at=$&tdecision
+  meas tran hnd find v(vhn) at=$&tdecision
+  meas tran hpl find v(vhp) at=$&tlast
+  meas tran hnl find v(vhn) at=$&tlast
+  let held = (hpd - hnd - ideal)/lsb
+  let last = (hpl - hnl - ideal)/lsb
+  let cm = ((hpd + hnd)/2 - vrefnow/2)*1000
+  echo frame $&k inp $&vinp inn $&vinn : hold_error_lsb $&held end_error_lsb $&last cm_mv $&cm track_lsb $&trackerror
+  let worsthold = larger(worsthold, abs(held))
+  let worstlast = larger(worstlast, abs(last))
+  let worsttrack = larger(worsttrack, trackerror)
+  let worstcm = larger(worstcm, abs(cm))
   let sumx = sumx + ideal
-  let sumy = sumy + (mhph - mhnh)
+  let sumy = sumy + hpd - hnd
   let sumxx = sumxx + ideal*ideal
-  let sumxy = sumxy + ideal*(mhph - mhnh)
-
-  let worsthold = larger(worsthold, larger(abs(errheld), abs(errlast)))
-  let worsttrack = larger(worsttrack, trackdiff)
-  let worstside = larger(worstside, side)
-  let worstsettle = larger(worstsettle, settle)
-  let worstcm = larger(worstcm, larger(abs(cmheld), abs(cmlast)))
+  let sumxy = sumxy + ideal*(hpd - hnd)
   let k = k + 1
 end
 
 * gain and offset of the held difference, and what is left after them
-let frames = k
-let gain = (frames*sumxy - sumx*sumy)/(frames*sumxx - sumx*sumx)
-let offset = (sumy - gain*sumx)/frames
-let worstresidual = 0
-let k = 0
-while k < frames
-  let tstart = 200n + k*1u
-  let theld = tstart + 468n
-  let tlast = tstart + 995n
-  let ideal = inplist[k] - innlist[k]
-  meas tran mrph find v(vhp) at=$&theld
-  meas tran mrnh find v(vhn) at=$&theld
-  meas tran mrpl find v(vhp) at=$&tlast
-  meas tran mrnl find v(vhn) at=$&tlast
-  let residheld = abs(mrph - mrnh - gain*ideal - offset)/lsb
-  let residlast = abs(mrpl - mrnl - gain*ideal - offset)/lsb
-  let worstresidual = larger(worstresidual, larger(residheld, residlast))
-  let k = k + 1
-end
+let gain = (6*sumxy - sumx*sumy)/(6*sumxx - sumx*sumx)
+let offset = (sumy - gain*sumx)/6
 let gainerror = (gain - 1)*100
 let offsetlsb = offset/lsb
+let worstresidual = 0
+let k = 0
+while k < 6
+  let tdecision = 1.9065e-06 + k*1e-06
+  let ideal = inplist[k] - innlist[k]
+  meas tran rpd find v(vhp) at=$&tdecision
+  meas tran rnd find v(vhn) at=$&tdecision
+  let worstresidual = larger(worstresidual, abs(rpd - rnd - gain*ideal - offset)/lsb)
+  let k = k + 1
+end
+
+* break-before-make at the sampling edge of frame 1 and the track start of frame 2,
+* each line timed where it crosses half the supply
+let tedge = 2.8124e-06
+meas tran vddnow find v(vdd) at=2.5e-06
+let half = vddnow/2
+meas tran tsample when v(dsample)=$&half fall=1 td=$&tedge
+meas tran tref when v(fref)=$&half rise=1 td=$&tedge
+meas tran tdtn when v(dtrackn)=$&half fall=1 td=$&tedge
+meas tran tftn when v(ftrackn)=$&half fall=1 td=$&tedge
+meas tran tdtp when v(dtrackp)=$&half rise=1 td=$&tedge
+meas tran tftp when v(ftrackp)=$&half rise=1 td=$&tedge
+meas tran tdh when v(dhold)=$&half rise=1 td=$&tedge
+meas tran tfh when v(fhold)=$&half rise=1 td=$&tedge
+meas tran tjn when v(joinn0)=$&half rise=1 td=$&tedge
+meas tran tjp when v(joinp0)=$&half fall=1 td=$&tedge
+let margin = tref - tsample
+let margin = smaller(margin, smaller(tdtn, tftn) - tref)
+let margin = smaller(margin, smaller(tdh, tfh) - larger(tdtp, tftp))
+let margin = smaller(margin, smaller(tjn, tjp) - larger(tdh, tfh))
+let samplemargin = margin*1e9
+let tedge = 3.4999e-06
+meas tran ujn when v(joinn5)=$&half fall=1 td=$&tedge
+meas tran ujp when v(joinp5)=$&half rise=1 td=$&tedge
+meas tran udh when v(dhold)=$&half fall=1 td=$&tedge
+meas tran ufh when v(fhold)=$&half fall=1 td=$&tedge
+meas tran usample when v(dsample)=$&half rise=1 td=$&tedge
+meas tran uref when v(fref)=$&half fall=1 td=$&tedge
+meas tran udtn when v(dtrackn)=$&half rise=1 td=$&tedge
+meas tran uftn when v(ftrackn)=$&half rise=1 td=$&tedge
+meas tran udtp when v(dtrackp)=$&half fall=1 td=$&tedge
+meas tran uftp when v(ftrackp)=$&half fall=1 td=$&tedge
+let opened = larger(larger(ujn, ujp), larger(udh, ufh))
+let margin = smaller(usample, uref) - opened
+let margin = smaller(margin, smaller(smaller(udtn, uftn), smaller(udtp, uftp)) - opened)
+let margin = smaller(margin, smaller(uftn, uftp) - uref)
+let trackmargin = margin*1e9
+
+* hold node at the first decision against its settled value
+let tstart = 3.5e-06
+let tdecision = tstart + 4.065e-07
+let tsettled = tstart + 9.95e-07
+meas tran spd find v(vhp) at=$&tdecision
+meas tran snd find v(vhn) at=$&tdecision
+meas tran sps find v(vhp) at=$&tsettled
+meas tran sns find v(vhn) at=$&tsettled
+let decisionsettle = abs(spd - snd - sps + sns)/lsb
+
+* short leakage with the full-scale levels across it, after the last release
+let tstart = 6.5e-06
+let tfrom = tstart + 9.525e-07
+let tto = tstart + 9.95e-07
+meas tran leakage avg i(vshortmeter) from=$&tfrom to=$&tto
+meas tran leakp find v(vhp) at=$&tto
+meas tran leakn find v(vhn) at=$&tto
+let leakagena = abs(leakage)*1e9
+
+* lowest bus level once the supply is up
+let settled = time ge 1.5e-06
+let busmin = vecmin(v(busp)*settled + 5*(1 - settled))
+let busnmin = vecmin(v(busn)*settled + 5*(1 - settled))
+if busnmin < busmin
+  let busmin = busnmin
+end
 
 echo hold_error_lsb = $&worsthold
+echo hold_end_error_lsb = $&worstlast
 echo hold_cm_error_mv = $&worstcm
-echo join_settle_lsb = $&worstsettle
-echo track_error_lsb = $&worsttrack
-echo track_error_side_mv = $&worstside
 echo hold_gain_error_pct = $&gainerror
 echo hold_offset_lsb = $&offsetlsb
 echo hold_residual_lsb = $&worstresidual
+echo track_error_lsb = $&worsttrack
+echo first_decision_settle_lsb = $&decisionsettle
+echo short_leakage_na = $&leakagena
+echo short_leakage_vhp_v = $&leakp
+echo short_leakage_vhn_v = $&leakn
+echo bus_min_v = $&busmin
+echo sampling_order_margin_ns = $&samplemargin
+echo tracking_order_margin_ns = $&trackmargin
 .endc
 
 .end

@@ -5,7 +5,11 @@ from pathlib import Path
 
 UNITS = 28
 UNIT_SIZE = 15.3
-TOP_WIRE = "5f"
+# A direct top runs from its plate to its track gate beside the bus.
+DIRECT_TOP_WIRE = "5f"
+# The flipped units' VREF and join switches sit at the plate, so only a short stub is left. Every
+# fF here holds VREF instead of VREF minus the other input and shows as a gain error of the hold.
+FLIPPED_TOP_WIRE = "1f"
 HOLD_WIRE = "8f"
 
 
@@ -41,7 +45,8 @@ def lines():
     out.append("* wire-load estimates, unit tops")
     for side in ("p", "n"):
         for i in range(UNITS):
-            out.append(f"cw{side}{i} h{side}{i} vss {TOP_WIRE}")
+            wire = DIRECT_TOP_WIRE if i < UNITS // 2 else FLIPPED_TOP_WIRE
+            out.append(f"cw{side}{i} h{side}{i} vss {wire}")
 
     out.append("")
     out.append("* wire-load estimates, hold nodes (replica of Vx)")

@@ -1,0 +1,402 @@
+#!/usr/bin/env python3
+"""Type out the front-end testbenches benches/sampler_stress.spice and benches/hold_sampling.spice."""
+
+import re
+from pathlib import Path
+
+from write_top import group_of
+
+ROOT = Path(__file__).resolve().parent.parent
+UNITS = 28
+LSB = 2 * 1.5 / 256
+FRAME = 1000.0
+TRACK = 312.5
+FIRST_DECISION = 94.0
+RESET = 1500.0
+INPUTS_UP = 400.0
+EDGE = 0.2
+RELEASES = (125.0, 250.0, 375.0, 500.0, 625.0)
+CELLS = ("sampler", "hold_driver", "hold_switch_direct", "hold_switch_flipped", "vx_short")
+
+
+def code_inputs(code, inn=None):
+    """INP and INN at the centre of a code, with INN given or the common mode at VREF/2."""
+    difference = -1.5 + (code + 0.5) * LSB
+    if inn is not None:
+        return round(inn + difference, 5), inn
+    return round(0.75 + difference / 2, 5), round(0.75 - difference / 2, 5)
+
+
+def read_cells():
+    """Ports and MOSFETs (name, model, drain, gate, source, bulk) of every front-end cell."""
+    cells = {}
+    for name in CELLS:
+        text = (ROOT / "spice" / f"{name}.spice").read_text()
+        text = re.sub(r"\n\+", " ", text)
+        ports, devices = None, []
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                ports = words[2:]
+            elif words[0][0] in "xX" and len(words) > 5 and "fet" in words[5]:
+                devices.append((words[0], words[5], *words[1:5]))
+        if ports is None:
+            raise SystemExit(f"no .subckt in spice/{name}.spice")
+        cells[name] = (ports, devices)
+    return cells
+
+
+def front_end():
+    """Instances shared by both benches: samplers, driver, 56 units, arrays, short, comparator."""
+    titles = {"xsamplep": "samplers", "xdriver": "shared hold driver",
+              "xdp0": "P side hold units, 0 to 13 direct, 14 to 27 flipped",
+              "xdn0": "N side hold units, 0 to 13 direct, 14 to 27 flipped"}
+    lines = []
+    for instance, cell, nets in bench_instances():
+        if instance == "xholdshort":
+            continue
+        if titles.get(instance):
+            lines += ["", f"* {titles[instance]}"]
+        lines.append(" ".join([instance, *nets, cell]))
+    names = [f"h{s}{i}" for s in "pn" for i in range(UNITS)] + [f"b{s}{i}" for s in "pn" for i in range(UNITS)]
+    lines += ["", "* hold arrays"]
+    row = "xarray"
+    for name in names + ["vhp", "vhn", "0", "hold_array"]:
+        if len(row) + len(name) + 1 > 100:
+            lines.append(row)
+            row = "+"
+        row += " " + name
+    lines += [row, "",
+              "* hold short; the meter reads its leakage",
+              "vshortmeter vhp shortp 0",
+              "xholdshort shortp vhn hold_short vdd 0 vx_short", "",
+              "* comparator input in reset, Vx pair at the first level",
+              "vclock clock 0 0",
+              "vvx vx 0 {vref/2}",
+              "xcomparator vhp vhn vx vx clock outp outn vdd 0 comparator"]
+    return lines[1:]
+
+
+def pwl(name, node, points):
+    """PWL source on a control net; points are (ns, level) with level 0 or 1 of VDD."""
+    body = " ".join(f"{t:g}n {{vdd}}" if level else f"{t:g}n 0" for t, level in points)
+    return f"{name} {node} 0 pwl(0 0 {body})"
+
+
+def controls(frames, long_join=()):
+    """Control sources: reset in hold from the supply ramp, then 1 us frames."""
+    track = [(RESET, 0)]
+    shorts = [(200.0, 1)]
+    joins = [[(RESET, 0)] for _ in range(6)]
+    for k in range(frames):
+        start = RESET + k * FRAME
+        sample = start + TRACK
+        track += [(start, 0), (start + EDGE, 1), (sample, 1), (sample + EDGE, 0)]
+        shorts += [(sample, 1), (sample + EDGE, 0), (start + FRAME, 0), (start + FRAME + EDGE, 1)]
+        for group in range(6):
+            if group < 5 and k not in long_join:
+                release = sample + RELEASES[group]
+            else:
+                release = start + FRAME
+            joins[group] += [(sample, 0), (sample + EDGE, 1), (release, 1), (release + EDGE, 0)]
+    lines = ["* controls as the controller drives them: reset in hold with the short closed, then",
+             "* each frame tracks for 312.5 ns and joins every group on the sampling edge",
+             pwl("vtrack", "track", [(t, level) for t, level in track[1:]]),
+             pwl("vsample", "sample", [(t, level) for t, level in track[1:]]),
+             pwl("vshort", "hold_short", shorts)]
+    for group in range(6):
+        lines.append(pwl(f"vjoin{group}", f"join{group}", joins[group][1:]))
+    return lines
+
+
+def inputs(values):
+    """PWL of an input source: 0 V until the supply is up, then one level a frame, 1 ns steps."""
+    points = [f"0 0 {INPUTS_UP:g}n 0 {INPUTS_UP + 1:g}n {values[0]:g}"]
+    for k, value in enumerate(values):
+        start = RESET + k * FRAME
+        if k:
+            points.append(f"{start:g}n {values[k - 1]:g} {start + 1:g}n {value:g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def header(title):
+    return [title, "",
+            "* VDD and VREF come from the corner, so the deck sets no .param of its own.",
+            ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+            ".include spice/sampler.spice",
+            ".include spice/hold_driver.spice",
+            ".include spice/hold_switch_direct.spice",
+            ".include spice/hold_switch_flipped.spice",
+            ".include spice/hold_array.spice",
+            ".include spice/vx_short.spice",
+            ".include spice/comparator.spice", "",
+            "* supplies from a ramp, so the bench starts from power-up; the inputs follow once it is up",
+            "vsupply vdd 0 pwl(0 0 200n {vdd})",
+            "vreference vref 0 pwl(0 0 200n {vref})", ""]
+
+
+def flatten(cells, instances):
+    """Every MOSFET of the instances with its terminals as bench nets."""
+    flat = []
+    for instance, cell, nets in instances:
+        ports, devices = cells[cell]
+        mapping = dict(zip(ports, nets))
+        for name, model, *terminals in devices:
+            nodes = [mapping.get(t, f"{instance}.{t}") for t in terminals]
+            flat.append((f"{instance}.{name}", model, nodes))
+    return flat
+
+
+def stress_lines(devices, figure, label, pairs, limit):
+    """Worst terminal-pair voltage of each device, listed, and the worst of the list as the figure."""
+    def volt(node):
+        return "0" if node == "0" else f"v({node})"
+
+    out = [f"* {label}", f"let {figure} = 0"]
+    for name, model, nodes in devices:
+        out.append(f"* {name} {model} d={nodes[0]} g={nodes[1]} s={nodes[2]} b={nodes[3]}")
+        keys = []
+        for i in range(4):
+            for j in range(i + 1, 4):
+                a, b = sorted((nodes[i], nodes[j]))
+                if a == b:
+                    continue
+                if (a, b) not in pairs:
+                    pairs[(a, b)] = f"pair{len(pairs)}"
+                    out.append(f"let {pairs[(a, b)]} = vecmax(abs({volt(a)} - {volt(b)}))")
+                keys.append(pairs[(a, b)])
+        out.append("let device = 0")
+        out += [f"let device = larger(device, {key})" for key in keys]
+        out.append(f"if device > {limit}")
+        out.append(f"  echo over {limit} V: {name} $&device")
+        out.append("end")
+        out.append(f"let {figure} = larger({figure}, device)")
+    return out
+
+
+def bench_instances():
+    instances = [("xsamplep", "sampler", ["inp", "busp", "track", "vdd", "0"]),
+                 ("xsamplen", "sampler", ["inn", "busn", "track", "vdd", "0"]),
+                 ("xdriver", "hold_driver", ["track", "sample"] + [f"join{g}" for g in range(6)]
+                  + "dtrackn dtrackp dsample dhold ftrackn ftrackp fref fhold".split()
+                  + [f"joinn{g}" for g in range(6)] + [f"joinp{g}" for g in range(6)] + ["vdd", "0"]),
+                 ("xholdshort", "vx_short", ["shortp", "vhn", "hold_short", "vdd", "0"])]
+    for side, bus, other, node in (("p", "busp", "inn", "vhp"), ("n", "busn", "inp", "vhn")):
+        for unit in range(UNITS):
+            group = group_of(unit)
+            joins = [f"joinn{group}", f"joinp{group}"]
+            if unit < UNITS // 2:
+                instances.append((f"xd{side}{unit}", "hold_switch_direct",
+                                  [f"h{side}{unit}", f"b{side}{unit}", node, bus, "vdd", "0",
+                                   "dtrackn", "dtrackp", "dsample", "dhold"] + joins))
+            else:
+                instances.append((f"xf{side}{unit}", "hold_switch_flipped",
+                                  [f"h{side}{unit}", f"b{side}{unit}", node, other, "vref", "vdd", "0",
+                                   "ftrackn", "ftrackp", "fref", "fhold"] + joins))
+    return instances
+
+
+def sampler_stress(cells):
+    frames = 9
+    ramp = [round(1.5 * k / (frames - 1), 4) for k in range(frames)]
+    devices = flatten(cells, bench_instances())
+    low_voltage = [d for d in devices if "01v8" in d[1]]
+    on_bus = [d for d in low_voltage
+              if d[0].startswith("xsample") or {"busp", "busn"} & set(d[2])]
+    elsewhere = [d for d in low_voltage if d not in on_bus]
+    high_voltage = [d for d in devices if "g5v0d10v5" in d[1]]
+    pairs = {}
+    row = stress_lines(on_bus, "stress", "1.8 V devices of the samplers and on the buses", pairs, 1.98)
+    rest = stress_lines(elsewhere, "stressrest", "other 1.8 V devices of the front end", pairs, 1.98)
+    thick = stress_lines(high_voltage, "stress5", "5 V devices", pairs, 5.5)
+    saved = sorted({n for pair in pairs for n in pair if n != "0"} | {"busp", "busn"})
+
+    lines = header("* Sampler stress testbench, both inputs ramped 0 to VREF under the real hold units")
+    lines += ["* inputs through the 2 kOhm sources, one level a frame",
+              f"vinp inpsource 0 {inputs(ramp)}",
+              f"vinn innsource 0 {inputs(ramp[::-1])}",
+              "rinp inpsource inp 2k",
+              "rinn innsource inn 2k", ""]
+    lines += controls(frames) + [""] + front_end() + [""]
+    lines.append(".options method=gear reltol=1e-4")
+    row_text = ".save"
+    for node in saved:
+        if len(row_text) + len(node) + 4 > 100:
+            lines.append(row_text)
+            row_text = "+"
+        row_text += f" v({node})"
+    lines.append(row_text)
+    stop = RESET + frames * FRAME
+    lines += ["", ".control", f"tran 0.1n {stop:g}n 0 0.5n",
+              "define larger(x, y) (x + y + abs(x - y))/2", ""]
+    lines += row + [""] + rest + [""] + thick + [""]
+    lines += ["* lowest bus level once the supply is up",
+              f"let settled = time ge {RESET * 1e-9:g}",
+              "let busmin = vecmin(v(busp)*settled + 5*(1 - settled))",
+              "let busnmin = vecmin(v(busn)*settled + 5*(1 - settled))",
+              "if busnmin < busmin", "  let busmin = busnmin", "end", "",
+              "echo stress_max_v = $&stress",
+              "echo stress_front_end_max_v = $&stressrest",
+              "echo stress_max_5v_v = $&stress5",
+              "echo bus_min_v = $&busmin",
+              ".endc", "", ".end"]
+    return lines
+
+
+def hold_sampling():
+    cases = [("code 3", *code_inputs(3)),
+             ("code 252", *code_inputs(252)),
+             ("code 128", *code_inputs(128, inn=0.0)),
+             ("code 196", *code_inputs(196, inn=0.2)),
+             ("code 150", *code_inputs(150, inn=0.0)),
+             ("full scale", 1.5, 0.0)]
+    frames = len(cases)
+    settle_frame = 2
+    lines = header("* Hold sampling testbench, both sides with samplers, hold units and the hold short")
+    lines += ["* inputs through the 2 kOhm sources; frames 1 and 2 step an input by nearly full scale,",
+              "* so their track phases show the settling"]
+    for k, (label, inp, inn) in enumerate(cases):
+        lines.append(f"* frame {k}: {label}, INP {inp:g} V, INN {inn:g} V")
+    lines += [f"vinp inpsource 0 {inputs([c[1] for c in cases])}",
+              f"vinn innsource 0 {inputs([c[2] for c in cases])}",
+              "rinp inpsource inp 2k",
+              "rinn innsource inn 2k", "",
+              f"* Frame {settle_frame} keeps every unit joined to the end, so its hold node has a settled value."]
+    lines += controls(frames, long_join=(settle_frame,)) + [""] + front_end() + [""]
+    lines += [".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7",
+              ".save v(vdd) v(vref) v(vhp) v(vhn) v(busp) v(busn) i(vshortmeter)"
+              " v(dsample) v(fref) v(dtrackn) v(dtrackp) v(ftrackn) v(ftrackp) v(dhold) v(fhold)"
+              " v(joinn0) v(joinp0) v(joinn5) v(joinp5)"
+              + "".join(f" v(h{s}{u}) v(b{s}{u})" for s in "pn" for u in (0, 14)), ""]
+    stop = RESET + frames * FRAME
+    lines += [".control", f"tran 0.2n {stop:g}n 0 1n", "",
+              "define larger(x, y) (x + y + abs(x - y))/2",
+              "define smaller(x, y) (x + y - abs(x - y))/2",
+              f"let lsb = {LSB:.6g}",
+              "compose inplist values " + " ".join(f"{c[1]:g}" for c in cases),
+              "compose innlist values " + " ".join(f"{c[2]:g}" for c in cases),
+              "let worsthold = 0", "let worstlast = 0", "let worsttrack = 0", "let worstcm = 0",
+              "let sumx = 0", "let sumy = 0", "let sumxx = 0", "let sumxy = 0", "",
+              "let k = 0", f"while k < {frames}",
+              f"  let tstart = {RESET * 1e-9:g} + k*{FRAME * 1e-9:g}",
+              f"  let tsample = tstart + {(TRACK - 0.05) * 1e-9:g}",
+              f"  let tdecision = tstart + {(TRACK + FIRST_DECISION) * 1e-9:g}",
+              f"  let tlast = tstart + {(FRAME - 5) * 1e-9:g}",
+              "  let vinp = inplist[k]", "  let vinn = innlist[k]", "  let ideal = vinp - vinn", "",
+              "  * each kind of unit against its ideal charge at the sampling instant",
+              "  meas tran vrefnow find v(vref) at=$&tsample",
+              "  meas tran mtp0 find v(hp0) at=$&tsample", "  meas tran mbp0 find v(bp0) at=$&tsample",
+              "  meas tran mtp14 find v(hp14) at=$&tsample", "  meas tran mbp14 find v(bp14) at=$&tsample",
+              "  meas tran mtn0 find v(hn0) at=$&tsample", "  meas tran mbn0 find v(bn0) at=$&tsample",
+              "  meas tran mtn14 find v(hn14) at=$&tsample", "  meas tran mbn14 find v(bn14) at=$&tsample",
+              "  let errp = (mtp0 - mbp0 - vinp) + (mtp14 - mbp14 - vrefnow + vinn)",
+              "  let errn = (mtn0 - mbn0 - vinn) + (mtn14 - mbn14 - vrefnow + vinp)",
+              "  let trackerror = abs(errp - errn)/2/lsb", "",
+              "  * held difference at the first decision and at the end of the frame",
+              "  meas tran hpd find v(vhp) at=$&tdecision", "  meas tran hnd find v(vhn) at=$&tdecision",
+              "  meas tran hpl find v(vhp) at=$&tlast", "  meas tran hnl find v(vhn) at=$&tlast",
+              "  let held = (hpd - hnd - ideal)/lsb",
+              "  let last = (hpl - hnl - ideal)/lsb",
+              "  let cm = ((hpd + hnd)/2 - vrefnow/2)*1000",
+              "  echo frame $&k inp $&vinp inn $&vinn : hold_error_lsb $&held end_error_lsb $&last "
+              "cm_mv $&cm track_lsb $&trackerror",
+              "  let worsthold = larger(worsthold, abs(held))",
+              "  let worstlast = larger(worstlast, abs(last))",
+              "  let worsttrack = larger(worsttrack, trackerror)",
+              "  let worstcm = larger(worstcm, abs(cm))",
+              "  let sumx = sumx + ideal", "  let sumy = sumy + hpd - hnd",
+              "  let sumxx = sumxx + ideal*ideal", "  let sumxy = sumxy + ideal*(hpd - hnd)",
+              "  let k = k + 1", "end", "",
+              "* gain and offset of the held difference, and what is left after them",
+              f"let gain = ({frames}*sumxy - sumx*sumy)/({frames}*sumxx - sumx*sumx)",
+              f"let offset = (sumy - gain*sumx)/{frames}",
+              "let gainerror = (gain - 1)*100", "let offsetlsb = offset/lsb",
+              "let worstresidual = 0", "let k = 0", f"while k < {frames}",
+              f"  let tdecision = {(RESET + TRACK + FIRST_DECISION) * 1e-9:g} + k*{FRAME * 1e-9:g}",
+              "  let ideal = inplist[k] - innlist[k]",
+              "  meas tran rpd find v(vhp) at=$&tdecision", "  meas tran rnd find v(vhn) at=$&tdecision",
+              "  let worstresidual = larger(worstresidual, abs(rpd - rnd - gain*ideal - offset)/lsb)",
+              "  let k = k + 1", "end", "",
+              "* break-before-make at the sampling edge of frame 1 and the track start of frame 2,",
+              "* each line timed where it crosses half the supply",
+              f"let tedge = {(RESET + FRAME + TRACK - 0.1) * 1e-9:g}",
+              f"meas tran vddnow find v(vdd) at={(RESET + FRAME) * 1e-9:g}",
+              "let half = vddnow/2",
+              "meas tran tsample when v(dsample)=$&half fall=1 td=$&tedge",
+              "meas tran tref when v(fref)=$&half rise=1 td=$&tedge",
+              "meas tran tdtn when v(dtrackn)=$&half fall=1 td=$&tedge",
+              "meas tran tftn when v(ftrackn)=$&half fall=1 td=$&tedge",
+              "meas tran tdtp when v(dtrackp)=$&half rise=1 td=$&tedge",
+              "meas tran tftp when v(ftrackp)=$&half rise=1 td=$&tedge",
+              "meas tran tdh when v(dhold)=$&half rise=1 td=$&tedge",
+              "meas tran tfh when v(fhold)=$&half rise=1 td=$&tedge",
+              "meas tran tjn when v(joinn0)=$&half rise=1 td=$&tedge",
+              "meas tran tjp when v(joinp0)=$&half fall=1 td=$&tedge",
+              "let margin = tref - tsample",
+              "let margin = smaller(margin, smaller(tdtn, tftn) - tref)",
+              "let margin = smaller(margin, smaller(tdh, tfh) - larger(tdtp, tftp))",
+              "let margin = smaller(margin, smaller(tjn, tjp) - larger(tdh, tfh))",
+              "let samplemargin = margin*1e9",
+              f"let tedge = {(RESET + 2 * FRAME - 0.1) * 1e-9:g}",
+              "meas tran ujn when v(joinn5)=$&half fall=1 td=$&tedge",
+              "meas tran ujp when v(joinp5)=$&half rise=1 td=$&tedge",
+              "meas tran udh when v(dhold)=$&half fall=1 td=$&tedge",
+              "meas tran ufh when v(fhold)=$&half fall=1 td=$&tedge",
+              "meas tran usample when v(dsample)=$&half rise=1 td=$&tedge",
+              "meas tran uref when v(fref)=$&half fall=1 td=$&tedge",
+              "meas tran udtn when v(dtrackn)=$&half rise=1 td=$&tedge",
+              "meas tran uftn when v(ftrackn)=$&half rise=1 td=$&tedge",
+              "meas tran udtp when v(dtrackp)=$&half fall=1 td=$&tedge",
+              "meas tran uftp when v(ftrackp)=$&half fall=1 td=$&tedge",
+              "let opened = larger(larger(ujn, ujp), larger(udh, ufh))",
+              "let margin = smaller(usample, uref) - opened",
+              "let margin = smaller(margin, smaller(smaller(udtn, uftn), smaller(udtp, uftp)) - opened)",
+              "let margin = smaller(margin, smaller(uftn, uftp) - uref)",
+              "let trackmargin = margin*1e9", "",
+              "* hold node at the first decision against its settled value",
+              f"let tstart = {(RESET + settle_frame * FRAME) * 1e-9:g}",
+              f"let tdecision = tstart + {(TRACK + FIRST_DECISION) * 1e-9:g}",
+              f"let tsettled = tstart + {(FRAME - 5) * 1e-9:g}",
+              "meas tran spd find v(vhp) at=$&tdecision", "meas tran snd find v(vhn) at=$&tdecision",
+              "meas tran sps find v(vhp) at=$&tsettled", "meas tran sns find v(vhn) at=$&tsettled",
+              "let decisionsettle = abs(spd - snd - sps + sns)/lsb", "",
+              "* short leakage with the full-scale levels across it, after the last release",
+              f"let tstart = {(RESET + (frames - 1) * FRAME) * 1e-9:g}",
+              f"let tfrom = tstart + {(TRACK + RELEASES[-1] + 15) * 1e-9:g}",
+              f"let tto = tstart + {(FRAME - 5) * 1e-9:g}",
+              "meas tran leakage avg i(vshortmeter) from=$&tfrom to=$&tto",
+              "meas tran leakp find v(vhp) at=$&tto", "meas tran leakn find v(vhn) at=$&tto",
+              "let leakagena = abs(leakage)*1e9", "",
+              "* lowest bus level once the supply is up",
+              f"let settled = time ge {RESET * 1e-9:g}",
+              "let busmin = vecmin(v(busp)*settled + 5*(1 - settled))",
+              "let busnmin = vecmin(v(busn)*settled + 5*(1 - settled))",
+              "if busnmin < busmin", "  let busmin = busnmin", "end", "",
+              "echo hold_error_lsb = $&worsthold",
+              "echo hold_end_error_lsb = $&worstlast",
+              "echo hold_cm_error_mv = $&worstcm",
+              "echo hold_gain_error_pct = $&gainerror",
+              "echo hold_offset_lsb = $&offsetlsb",
+              "echo hold_residual_lsb = $&worstresidual",
+              "echo track_error_lsb = $&worsttrack",
+              "echo first_decision_settle_lsb = $&decisionsettle",
+              "echo short_leakage_na = $&leakagena",
+              "echo short_leakage_vhp_v = $&leakp",
+              "echo short_leakage_vhn_v = $&leakn",
+              "echo bus_min_v = $&busmin",
+              "echo sampling_order_margin_ns = $&samplemargin",
+              "echo tracking_order_margin_ns = $&trackmargin",
+              ".endc", "", ".end"]
+    return lines
+
+
+def main():
+    cells = read_cells()
+    (ROOT / "benches" / "sampler_stress.spice").write_text("\n".join(sampler_stress(cells)) + "\n")
+    (ROOT / "benches" / "hold_sampling.spice").write_text("\n".join(hold_sampling()) + "\n")
+
+
+if __name__ == "__main__":
+    main()
