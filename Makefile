@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VVP := build/sar_ctrl.vvp
 
-.PHONY: all netlists generated rtl tables logic test signoff clean
+.PHONY: all netlists generated rtl tables logic count layout crossings offsets test signoff clean
 
 all: netlists rtl
 
@@ -12,10 +12,19 @@ netlists:
 	$(PYTHON) tools/write_hold_array.py
 	$(PYTHON) tools/write_dac_array.py
 	$(PYTHON) tools/write_conversion_bench.py
+	$(PYTHON) tools/write_front_end_benches.py
 
 # the committed netlists and decks must be what their scripts write
 generated: netlists
 	git diff --exit-code --stat -- spice benches
+
+# the converter's MOSFETs, flattened from the top netlist
+count: netlists
+	$(PYTHON) tools/count_mosfets.py
+
+# the drawn DAC array; GDS is built, never committed
+layout:
+	$(PYTHON) tools/draw_dac_array.py
 
 rtl: $(VVP)
 
@@ -27,6 +36,14 @@ $(VVP): rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 tables:
 	$(PYTHON) tools/gmid_tables.py
 
+# records outside CI: each block's shortest bench at the crossings, and the offset seeds at the
+# extreme corners; both rewrite their page in doc/
+crossings: all layout
+	$(PYTHON) tools/record_runs.py crossings
+
+offsets: all
+	$(PYTHON) tools/record_runs.py offsets
+
 # controller against an ideal charge-conservation DAC, every code and every test level
 logic: build/sar_ctrl_tb.vvp
 	vvp -n $< | tee build/logic.log
@@ -36,13 +53,13 @@ build/sar_ctrl_tb.vvp: rtl/sar_ctrl.sv tests/logic/sar_ctrl_tb.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-signoff: all
+signoff: all layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: generated rtl logic signoff
+test: generated rtl logic count signoff
 
 clean:
 	rm -rf build
