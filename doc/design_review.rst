@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. Every finding below was fixed in the plan. A second reading of the plan later added two
-cases (rows 10 and 11). The last column names the test or run that covers each case, and says
-plainly where that test is not built yet.
+cases (rows 10 and 11), and a review of the first landing added rows 12 to 27: a behavioural
+walk of the controller with the measured gate I-V, a review of the revised plan, and a reading
+of the landed netlists with single blocks run at the corners and crossings. The last column names
+the test or run that covers each case, and says plainly where that test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +90,119 @@ plainly where that test is not built yet.
      - noise_mv is the worse of the mid-scale and code-252 operating points, both referred to
        INP - INN, each with its own integration time.
      - benches/comparator_noise.spice (comparator_noise).
+   * - 12
+     - Every DAC and hold unit had its own break-before-make driver, about 5,000 MOSFETs. A
+       converter transient took 37 minutes on one core and CI ran past the bench limit, and the
+       drivers drew about 20 uW of the 24.6 uW of VDD power.
+     - serious
+     - Drivers shared wherever the controls are: one dac_driver for units P i and N i, one
+       hold_driver with a track and sample stage per kind and a join stage per group.
+     - ``make count`` prints the converter's MOSFET count and fails above 2,000. The README
+       records the CI time and the converter deck's time on one core. The power row prints VDD
+       and VREF apart.
+   * - 13
+     - The minimum low-Vt Vx gate is 33 kOhm at 0.75 V and 79 kOhm at 0.85 V at ss_cold, so no
+       width settles the unit tops in half a cycle at Cp/Cu 0.07.
+     - serious
+     - Balanced release, so only the trial level at the decision instant must settle. Cu kept
+       near 0.5 pF.
+     - dac_share at every corner (share_trial_levels), conversion_corners. The gate width has not
+       been swept at its 0.85 V peak yet (signoff/pending).
+   * - 14
+     - Units left Vx in index order. At ss_cold a walk put 12 codes at 2 LSB.
+     - serious
+     - Units kept on Vx and units taken from storage are picked evenly from both sides of the
+       last share, the odd one from the stored side, from a bit per unit.
+     - tests/logic/sar_ctrl_tb.sv checks every pick on all 256 codes and all 256 test levels
+       (``make logic``), conversion_corners.
+   * - 15
+     - The first level had one cycle with the short, 4.19 LSB off at ss_cold.
+     - serious
+     - Preset right after d0, units and short joined at cycle 14, short released at the sampling
+       instant, four cycles in all.
+     - dac_share prints the first level (share_first_level), dac_levels at every corner.
+   * - 16
+     - The comparator tail tracked VDD and process upward, so the code-252 integration fell to
+       2.1 ns and the noise estimate rose to 1.72 mV at ff_hot.
+     - serious
+     - The clock switch moved below the tail mirror and about 8 fF of integration capacitance
+       added on each of dp and dn (6.2 ns at ff_hot). The reference still tracks VDD, see
+       doc/notes/comparator-tail-switch-order.md.
+     - comparator_noise at every corner, comparator_decision (benches/comparator_delay.spice) at
+       every corner, comparator_offset at tt, the planted fault
+       tests/faults/comparator_sizing.patch.
+   * - 17
+     - A preset of 14 units to each rail draws 22 Cu VREF a conversion against 14 with the
+       nearest-rail preset.
+     - serious
+     - Nearest-rail preset kept, the first level gets its accuracy from four cycles of the short.
+     - The power row prints VDD and VREF apart (benches/conversion.spice).
+   * - 18
+     - The Vx gate was sized at mid-rail and judged against its own settled level, while code 108
+       is 0.86 LSB off at d1 and d0 and codes with d7 = 1 and d6 = 0 are 0.62 LSB off at d5.
+     - serious
+     - The measure is the trial level at the decision instant against the ideal level with Cp, on
+       the worst paths.
+     - dac_share converts codes 108 and 150 and judges every trial level (share_trial_levels).
+   * - 19
+     - The hold node had 31 ns to settle before d7. At ss_cold code 128 with INN at 0 V read 127.
+     - serious
+     - Sampling instant moved to the falling edge of cycle 2 (track 312 ns), 94 ns between the
+       join and d7.
+     - benches/conversion.spice converts code 128 with INN at 0 V at every corner and prints the
+       held node after the d7 reset (held_shift_mv). benches/hold_sampling.spice prints the hold
+       node at d7.
+   * - 20
+     - An 18 um unit closes Cp/Cu on paper only and costs VREF power and settling.
+     - moderate
+     - Cu kept at the 15.3 um unit (about 0.48 pF at tt). The specification's ratio of 0.1 is
+       locked as cp_ratio on the drawn array.
+     - cp_ratio in signoff/dac_array.toml at every corner, dac_levels on the extracted array.
+   * - 21
+     - Reset left the samplers tracking, so the bootstrap capacitor was never charged and the
+       first sample at ss_cold was 0.37 V for 1.48 V.
+     - serious
+     - Reset holds the samplers and hold units in hold with the hold short closed and releases
+       into the cycle before tracking.
+     - Frame 0 of benches/conversion.spice follows the supply ramp and reset at every corner
+       (conversion_corners).
+   * - 22
+     - Only the bench's 1 ns d_cosim delay kept the switches from moving before the comparator
+       reset.
+     - serious
+     - The controller runs on cclk, delayed by four gate-loaded inverters in clock_gate, and the
+       decks set the d_cosim output delay to 0.25 ns.
+     - The converter decks at every corner. The kick-return bench at the code-252 levels is not
+       built yet (signoff/pending).
+   * - 23
+     - The flipped units' top-plate parasitic gave -1.08 LSB at code 252.
+     - serious
+     - Flipped tops routed and switched at the plate.
+     - benches/hold_sampling.spice with its row on the re-referencing error at every corner.
+   * - 24
+     - The track bus dipped to -0.34 V when the 14 track gates opened together, 2.14 to 2.30 V
+       across the track gates' pfets.
+     - serious
+     - A 0.8 pF MIM on each track bus and track lines that fall over about 1.5 ns
+       (doc/notes/track-bus-below-ground.md).
+     - sampler_stress with the real track gates and bus at every corner.
+   * - 25
+     - The design benches modelled another circuit and were never judged.
+     - moderate
+     - The share and hold benches are built from the macro's own subcircuits with their next
+       stages, with project rows.
+     - dac_share and hold_sampling in signoff/sar_adc.toml at every corner.
+   * - 26
+     - The ideal bridges supplied the gate charge of every control input, about 1.4 uW for the
+       hold units alone.
+     - moderate
+     - Every control input of the macro now enters one small driver stage (dac_driver,
+       hold_driver, vx_short, clock_gate), and its gate charge is counted once, as the nets' load
+       in the controller's logic power, not in the macro's power row.
+     - logic_power from the flow, which is not built yet (signoff/pending).
+   * - 27
+     - The hold and Vx shorts leaked 2.05 nA at ff_hot between the full-scale levels.
+     - minor
+     - The nfet of vx_short drawn at 0.35 um like its pfet, 0.33 nA at ff_hot.
+     - hold_short_leakage (benches/hold_sampling.spice) at every corner, share_first_level for the
+       same cell on Vx.

@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Run the crossings or the offset seeds outside CI and write their record, doc/crossings.rst or
+doc/offsets.rst, from the values.csv that each signoff run leaves."""
+
+import csv
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "records"
+
+# each block's shortest bench, with the configuration that holds it
+BLOCKS = [("comparator, output latch", "sar_adc", "comparator_noise"),
+          ("comparator, output latch", "sar_adc", "comparator_delay"),
+          ("sampler", "sar_adc", "sampler_stress"),
+          ("hold units and driver", "sar_adc", "hold_sampling"),
+          ("DAC array, drawn", "dac_array", "array_parasitic"),
+          ("DAC drivers and switches, shorts, clock gate", "sar_adc", "dac_levels")]
+
+CROSSINGS = [("ss, 1.62 V, 105 C", "signoff", ["--corner", "ss_cold", "--at", "temp=105"]),
+             ("ff, 1.62 V, -40 C", "signoff", ["--corner", "ff_hot", "--at", "vdd=1.62", "--at", "temp=-40"]),
+             ("ss, 1.62 V, -40 C, passives low", "crossings", ["--corner", "ss_low_passives"]),
+             ("ff, 1.98 V, 105 C, passives high", "crossings", ["--corner", "ff_high_passives"])]
+
+OFFSET_CORNERS = ["ss_cold", "ff_hot"]
+
+
+def run(name, arguments):
+    """One signoff sim, one ngspice thread; its rows as read from values.csv."""
+    folder = OUT / name
+    command = ["signoff", "sim", *arguments, "-j", "1", "--out", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
+    values = folder / "spec" / "values.csv"
+    if not values.exists():
+        return command, [{"row": "(no figure)", "where": "", "value": "run failed, see build/records/" + name + ".log",
+                          "unit": "", "netlist": ""}]
+    with values.open() as handle:
+        return command, list(csv.DictReader(handle))
+
+
+def figure(value):
+    """A row's value to four significant digits, with its unit."""
+    try:
+        number = f"{float(value['value']):.4g}"
+    except ValueError:
+        number = value["value"]
+    return f"{number} {value['unit']}".strip()
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append("   * - " + row[0])
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def crossings(workers):
+    jobs = []
+    for block, config, bench in BLOCKS:
+        for number, (crossing, folder, arguments) in enumerate(CROSSINGS):
+            name = f"{bench}_crossing{number}"
+            jobs.append((block, bench, crossing, name, [f"{folder}/{config}.toml", bench, *arguments]))
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda job: run(job[3], job[4]), jobs))
+    rows = []
+    for (block, bench, crossing, _, _), (command, values) in zip(jobs, results):
+        for value in values:
+            rows.append([block, crossing, value["row"], figure(value),
+                         value["netlist"], "``" + " ".join(command[:-4]) + "``"])
+    text = ["Crossings", "=========", "",
+            "Each block's shortest bench was run once at the crossings that the supply, temperature and",
+            "passive ranges allow beyond the three locked corners. This file is written by",
+            "``make crossings`` (tools/record_runs.py) from the runs it lists; every figure is from the",
+            "netlist named in its row, and a row that misses its limit is listed in signoff/pending.", "",
+            *table(["Block", "Crossing", "Row", "Figure", "Netlist", "Run"], rows)]
+    (ROOT / "doc" / "crossings.rst").write_text("\n".join(text) + "\n")
+
+
+def offsets(workers):
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda corner: run(f"offset_{corner}", ["signoff/sar_adc.toml", "comparator_offset",
+                                                                          "--corner", corner, "--samples", "30"]),
+                                OFFSET_CORNERS))
+    rows = []
+    for corner, (command, values) in zip(OFFSET_CORNERS, results):
+        for value in values:
+            rows.append([corner, value["row"], figure(value), value["netlist"],
+                         "``" + " ".join(command[:-4]) + "``"])
+    text = ["Comparator offset at the extreme corners", "========================================", "",
+            "The offset row is held at tt with 30 fixed seeds. The same 30 seeds were run at ss_cold and",
+            "ff_hot by ``make offsets`` (tools/record_runs.py), which writes this file from its runs.", "",
+            *table(["Corner", "Row", "Sigma", "Netlist", "Run"], rows)]
+    (ROOT / "doc" / "offsets.rst").write_text("\n".join(text) + "\n")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("crossings", "offsets"):
+        sys.exit("usage: record_runs.py crossings|offsets [workers]")
+    OUT.mkdir(parents=True, exist_ok=True)
+    count = int(sys.argv[2]) if len(sys.argv) == 3 else 4
+    (crossings if sys.argv[1] == "crossings" else offsets)(count)
