@@ -71,11 +71,14 @@ Test mode
 
 With TEST high at cycle 0, the frame runs as above but the controller follows the bits of FORCE
 instead of the decisions and stops once the remaining lower bits are zero, so each side holds
-exactly FORCE VREF/256 (mirrored on N) from its last share until the preset at cycle 13. Code 0
-is the ground rail on P (VREF on N) on every unit and needs no share. The comparator still fires
-in every decision cycle, DEC shows each raw decision, and at DONE CODE holds the frame's raw
-decisions, so a tester ramps the input and finds the transition from DEC. The level is rebuilt
-every frame and never droops for more than one frame.
+exactly FORCE VREF/256 (mirrored on N) from its last share until the preset at cycle 13. Code 0 is
+the ground rail on P (VREF on N) on every unit and needs no share. Its units leave Vx for the rail
+at d7 and rejoin at cycle 5, then go to the rail and back once more at cycles 6 and 7, because Vx's
+own parasitic still holds VREF/2 from the first level and would leave Vxp about 2.4 mV high. The
+comparator still fires in every decision cycle, DEC shows each raw decision, and at DONE CODE holds
+the frame's raw decisions, so a tester ramps the input and finds the transition from DEC. The level
+is rebuilt every frame and never droops for more than one frame. doc/tester_view.rst records this
+view of the whole macro at tt, with the transition read from the last decision at DONE.
 
 Reset
 -----

@@ -270,6 +270,16 @@ module sar_ctrl #(
         end
       end
 
+      // code 0 in test mode: the units joined Vx at cycle 5 from the ground rail, but Vx's
+      // parasitic still held VREF/2, which leaves Vxp at VREF/2 Cp/(28 Cu + Cp), about 2.4 mV.
+      // One more turn on the rail (cycle 6) and on Vx (cycle 7) takes that down by 28 Cu/Cp again.
+      if (test_mode && forced == 8'd0)
+        case (next_cycle)
+          4'd6: at_vx <= '0;
+          4'd7: at_vx <= '1;
+          default: ;
+        endcase
+
       // hold units leave in step with the shares
       if (building)
         case (next_cycle)
