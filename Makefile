@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VVP := build/sar_ctrl.vvp
 
-.PHONY: all netlists generated rtl tables logic count layout crossings offsets test signoff clean
+.PHONY: all netlists generated rtl tables logic count layout crossings offsets tester-view test signoff clean
 
 all: netlists rtl
 
@@ -43,6 +43,10 @@ crossings: all layout
 
 offsets: all
 	$(PYTHON) tools/record_runs.py offsets
+
+# the test mode as a tester sees it: each forced code's transition from the last decision, at tt
+tester-view: all layout
+	$(PYTHON) tools/record_runs.py tester-view 5
 
 # controller against an ideal charge-conservation DAC, every code and every test level
 logic: build/sar_ctrl_tb.vvp

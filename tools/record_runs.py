@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Run the crossings or the offset seeds outside CI and write their record, doc/crossings.rst or
-doc/offsets.rst, from the values.csv that each signoff run leaves."""
+"""Run the crossings, the offset seeds or the tester's view outside CI and write their record,
+doc/crossings.rst, doc/offsets.rst or doc/tester_view.rst, from the values.csv that each signoff
+run leaves."""
 
 import csv
 import subprocess
@@ -25,6 +26,8 @@ CROSSINGS = [("ss, 1.62 V, 105 C", "signoff", ["--corner", "ss_cold", "--at", "t
              ("ff, 1.98 V, 105 C, passives high", "crossings", ["--corner", "ff_high_passives"])]
 
 OFFSET_CORNERS = ["ss_cold", "ff_hot"]
+
+TESTER_CODES = [0, 31, 32, 191, 192]
 
 
 def run(name, arguments):
@@ -97,9 +100,36 @@ def offsets(workers):
     (ROOT / "doc" / "offsets.rst").write_text("\n".join(text) + "\n")
 
 
+def tester_view(workers):
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda code: run(f"tester_view_{code}", ["records/tester_view.toml", f"tester_view_{code}",
+                                                                          "--corner", "tt"]),
+                                TESTER_CODES))
+    rows = []
+    for code, (command, values) in zip(TESTER_CODES, results):
+        for value in values:
+            try:
+                met = "met" if float(value["value"]) <= 0.15 else "missed"
+            except ValueError:
+                met = "no figure"
+            rows.append([str(code), figure(value), met, value["netlist"], "``" + " ".join(command[:-4]) + "``"])
+    text = ["Tester's view of the test mode", "==============================", "",
+            "A tester forces a code, ramps the input and reads the transition from the comparator's last",
+            "decision. ``make tester-view`` (tools/record_runs.py) runs the whole macro in test mode at tt",
+            "for codes 0, 31, 32, 191 and 192, seventeen frames a code with the input an eighth of an LSB",
+            "apart across +-1 LSB of the ideal level, and writes this file from its runs. Each figure is the",
+            "distance of the transition from Vxp - Vxn read in reset, in LSB, against the review's 0.15 LSB;",
+            "the transition is known to +-1/16 LSB. 9.99 means that no single transition was found inside",
+            "the window. Every figure is from the netlist named in its row; a miss stays in this record and",
+            "in signoff/pending.", "",
+            *table(["Code", "Transition against the level", "Against 0.15 LSB", "Netlist", "Run"], rows)]
+    (ROOT / "doc" / "tester_view.rst").write_text("\n".join(text) + "\n")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3) or sys.argv[1] not in ("crossings", "offsets"):
-        sys.exit("usage: record_runs.py crossings|offsets [workers]")
+    modes = {"crossings": crossings, "offsets": offsets, "tester-view": tester_view}
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in modes:
+        sys.exit("usage: record_runs.py crossings|offsets|tester-view [workers]")
     OUT.mkdir(parents=True, exist_ok=True)
     count = int(sys.argv[2]) if len(sys.argv) == 3 else 4
-    (crossings if sys.argv[1] == "crossings" else offsets)(count)
+    modes[sys.argv[1]](count)

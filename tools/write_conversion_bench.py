@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Type out the converter decks: benches/conversion.spice (eight fixed inputs after a supply ramp),
 benches/dac_levels.spice (test-mode levels read while the comparator is in reset) and
-benches/dac_share.spice (trial levels on the worst share paths)."""
+benches/dac_share.spice (trial levels on the worst share paths) and benches/tester_view_CODE.spice
+(a forced code's transition found from the comparator's last decision, as a tester finds it)."""
 
 from pathlib import Path
 
@@ -26,6 +27,9 @@ DAC_CODES = [0, 64, 128, 192, 255]
 # worst share paths: code 108 sits low on N at d1 and d0; code 150 has d7 = 1 and d6 = 0
 SHARE_CODES = [108, 150]
 DECISION_CYCLES = [4, 6, 8, 9, 10, 11, 12, 13]
+# tester's view: forced codes, and the input steps around each code's ideal level
+TESTER_CODES = [0, 31, 32, 191, 192]
+TESTER_STEPS = [step / 8 for step in range(-8, 9)]  # LSB: +-1 LSB in eighths, one frame each
 # units that the share before each decision joins
 SHARE_UNITS = {6: 14, 8: 10, 9: 6, 10: 4, 11: 4, 12: 2, 13: 2}
 
@@ -91,13 +95,16 @@ def worst(names, target):
     return lines
 
 
+def inputs(inp, inn):
+    return ["* inputs through the 2 kOhm source",
+            f"vinp inp_source 0 pwl({pwl(f'{value:.6f}' for value in inp)})",
+            f"vinn inn_source 0 pwl({pwl(f'{value:.6f}' for value in inn)})",
+            "rinp inp_source inp 2k",
+            "rinn inn_source inn 2k"]
+
+
 def conversion():
-    inp, inn = zip(*(levels(code, mode) for code, mode in INPUTS))
-    stimulus = ["* inputs through the 2 kOhm source",
-                f"vinp inp_source 0 pwl({pwl(f'{value:.6f}' for value in inp)})",
-                f"vinn inn_source 0 pwl({pwl(f'{value:.6f}' for value in inn)})",
-                "rinp inp_source inp 2k",
-                "rinn inn_source inn 2k"]
+    stimulus = inputs(*zip(*(levels(code, mode) for code, mode in INPUTS)))
     core = ["* converter and controller",
             "xadc vdd vss vref inp inn clk cclk " + " ".join(controls()) + " dec sar_adc",
             controller("vss", ["vss"] * 8)]
@@ -235,7 +242,54 @@ def dac_levels():
                 ("benches/controller.spice",))
 
 
+def tester_view(code):
+    """The whole macro in test mode with FORCE = code, the input stepped by an eighth of an LSB a
+    frame across +-1 LSB of the code's ideal level, at mid common mode. The comparator's last
+    decision (CODE bit 0 at DONE) compares the held input with the forced level, so the transition
+    lies between the last frame that reads 0 and the first that reads 1. It is judged against
+    Vxp - Vxn read in each frame with the comparator in reset, before cycle 13 evaluates."""
+    ideal = -VREF + code * LSB
+    differences = [ideal + step * LSB for step in TESTER_STEPS]
+    stimulus = inputs([VREF / 2 + value / 2 for value in differences], [VREF / 2 - value / 2 for value in differences])
+    stimulus += [f"* FORCE = {code}"] + [f"vforce{bit} force{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}"
+                                         for bit in range(7, -1, -1)]
+    core = ["* converter and controller in test mode",
+            "xadc vdd vss vref inp inn clk cclk " + " ".join(controls()) + " dec sar_adc",
+            controller("vdd", [f"force{bit}" for bit in range(7, -1, -1)])]
+    frames = len(TESTER_STEPS)
+    measures = []
+    for frame in range(frames):
+        measures += [f"meas tran done_{frame} when v(done)=0.9 rise={frame + 1}",
+                     f"let read_{frame} = done_{frame} + 31n",
+                     f"meas tran last_{frame} find v(code0) at=$&read_{frame}",
+                     f"meas tran vxp_{frame} find v(xadc.vxp) at={FIRST_FRAME + frame * FRAME + LEVEL_READ}n",
+                     f"meas tran vxn_{frame} find v(xadc.vxn) at={FIRST_FRAME + frame * FRAME + LEVEL_READ}n"]
+    report = [f"let lsb = {LSB}", "let ones = 0", "let flips = 0", "let level = 0"]
+    for frame in range(frames):
+        report += [f"let ones = ones + (last_{frame} gt 0.9)", f"let level = level + (vxp_{frame} - vxn_{frame}) / {frames}"]
+    for frame in range(frames - 1):
+        report += [f"let flips = flips + ((last_{frame} gt 0.9) ne (last_{frame + 1} gt 0.9))"]
+    report += ["* one flip inside the window: the transition is half a step below the first frame that reads 1;",
+               "* none, or more than one, and the transition is not found, printed as 9.99 LSB",
+               f"let transition = {ideal} + ({TESTER_STEPS[-1]} + {TESTER_STEPS[1] - TESTER_STEPS[0]} / 2"
+               f" - ones * {TESTER_STEPS[1] - TESTER_STEPS[0]}) * lsb",
+               "let transition_error_lsb = abs(transition - level) / lsb",
+               "if flips ne 1",
+               "  let transition_error_lsb = 9.99",
+               "end",
+               f"let level_error_lsb = (level - ({ideal})) / lsb",
+               f"let transition_ideal_lsb = (transition - ({ideal})) / lsb",
+               "print " + " ".join(f"last_{frame}" for frame in range(frames)),
+               "print ones flips level transition",
+               "print transition_error_lsb level_error_lsb transition_ideal_lsb"]
+    saved = ["v(dec)", "v(done)", "v(code0)", "v(xadc.vxp)", "v(xadc.vxn)", "v(xadc.vhp)", "v(xadc.vhn)"]
+    return deck(f"SAR ADC tester's view of forced code {code} on transistors", frames, stimulus, core, saved,
+                measures, report)
+
+
 if __name__ == "__main__":
     (ROOT / "benches/conversion.spice").write_text(conversion())
     (ROOT / "benches/dac_levels.spice").write_text(dac_levels())
     (ROOT / "benches/dac_share.spice").write_text(share())
+    for code in TESTER_CODES:
+        (ROOT / f"benches/tester_view_{code}.spice").write_text(tester_view(code))
