@@ -12,13 +12,15 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Clock at 40 MHz to keep the run short. The trip point is tracked by a
-* successive-approximation loop, one halving step per cycle, in the
-* clock-low window after q has settled.
-.param tper=25n qstep=16f cint=1p
-vclk clks 0 pulse(0 {vdd} 1n 0.3n 0.3n 11.7n {tper})
+* Clock at the macro's 16 MHz. At 40 MHz the 11.7 ns high phase was shorter than the
+* 15.7 ns decision at ss_cold, and the search ran to its ends. The trip point is tracked
+* by a successive-approximation loop, one halving step per cycle, in the clock-low window
+* after q has settled. A high phase of 30.45 ns stopped ngspice at the second falling
+* edge with a time step too small, so it is 30 ns.
+.param tper=62.5n qstep=16f cint=1p
+vclk clks 0 pulse(0 {vdd} 1n 0.3n 0.3n 30n {tper})
 rclk clks clk 100
-vwin win 0 pulse(0 1 16n 0.5n 0.5n 4.5n {tper})
+vwin win 0 pulse(0 1 35n 0.5n 0.5n 4.5n {tper})
 .param istep={qstep/5n}
 
 * mid-scale
@@ -81,11 +83,11 @@ xll outpl outnl qlow qnlow vdd vss output_latch
 .options method=gear
 
 .control
-* twelve 25 ns cycles; tran runs here because batch mode would repeat a .tran card
-tran 20p 300n
-meas tran dmid_end find v(dmid) at=299n
-meas tran dhigh_end find v(dhigh) at=299n
-meas tran dlow_end find v(dlow) at=299n
+* twelve 62.5 ns cycles; tran runs here because batch mode would repeat a .tran card
+tran 20p 750n
+meas tran dmid_end find v(dmid) at=749n
+meas tran dhigh_end find v(dhigh) at=749n
+meas tran dlow_end find v(dlow) at=749n
 let offset_mv = 1e3*dhigh_end
 let offset_mid_mv = 1e3*dmid_end
 let offset_code3_mv = 1e3*dlow_end
