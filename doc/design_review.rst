@@ -37,8 +37,9 @@ the test or run that covers each case, and says plainly where that test is not b
        endpoint line, and at the low-capacitance corner 0.56 LSB.
      - serious
      - Cp/Cu at most 0.07 at every corner, counted with the comparator in reset.
-     - benches/dac_share.spice prints the Cp/Cu of the schematic. dac_levels and the model's
-       known answers are not built yet (signoff/pending).
+     - array_parasitic prints the extracted Cp/Cu (cp_ratio in signoff/dac_array.toml), and
+       dac_levels judges codes 64, 128 and 192 on the extracted array at every corner, with its
+       own Cp/Cu beside them. The model's known answers are not built yet (signoff/pending).
    * - 4
      - With the input common mode pinned at VREF/2, INP = 1.00 V and INN = 0.20 V convert
        26 LSB low.
@@ -52,7 +53,10 @@ the test or run that covers each case, and says plainly where that test is not b
      - serious
      - Hold nodes built from 28 units and released in step with the shares, through switches
        identical to the Vx switches.
-     - The tester's-view bench is not built yet (signoff/pending).
+     - ``make tester-view`` finds the test-mode transitions at codes 0, 31, 32, 191 and 192
+       from the last decision against Vxp - Vxn read in reset, within 0.15 LSB, and records
+       them in doc/tester_view.rst. The comparator threshold bench at full scale is not built
+       yet (signoff/pending).
    * - 6
      - The offset bench measured where the offset is smallest (mid-scale).
      - serious
@@ -64,7 +68,9 @@ the test or run that covers each case, and says plainly where that test is not b
      - serious
      - Sampling instant at the falling edge inside cycle 3, comparator disabled while
        tracking.
-     - rtl/sar_ctrl.sv; the held-node check at ss_cold is not built yet (signoff/pending).
+     - benches/conversion.spice prints the held difference after the d7 reset against its
+       value before the comparator first fires, on every frame (codes 3 and 252 included), and
+       the row held_node_shift holds it to 0.3 mV at every corner.
    * - 8
      - The bootstrapped gate reaches 3.3 to 3.5 V, over the 1.8 V devices' rating.
      - minor
@@ -106,8 +112,8 @@ the test or run that covers each case, and says plainly where that test is not b
      - serious
      - Balanced release, so only the trial level at the decision instant must settle. Cu kept
        near 0.5 pF.
-     - dac_share at every corner (share_trial_levels), conversion_corners. The gate width has not
-       been swept at its 0.85 V peak yet (signoff/pending).
+     - dac_share at every corner (share_trial_levels), conversion_corners. The gate width was
+       chosen from six widths run through dac_share at ss_cold (doc/attempts.rst).
    * - 14
      - Units left Vx in index order. At ss_cold a walk put 12 codes at 2 LSB.
      - serious

@@ -1,0 +1,162 @@
+Attempts on the open rows
+=========================
+
+Each row below is missed at one corner or more and stands in signoff/pending. The attempts are
+listed in the order they were made, each with the figure it gave, the corner, the netlist and the
+bench that gave it. Every run named here is ``signoff sim signoff/sar_adc.toml BENCH --corner
+CORNER`` on the design of that attempt.
+
+dac_levels (at most 0.5 LSB, every corner)
+------------------------------------------
+
+The test-mode levels at codes 64 and 192 sit off the endpoint line by about 0.45 LSB at
+Cp/Cu = 0.09 from the Vx parasitic alone, and charge injection from the Vx gates adds about
+0.1 LSB. Meeting the row at ff_hot needs Cp/Cu near 0.06, while the Vx gate that settles the
+shares at ss_cold puts it at 0.085 to 0.099 (share_trial_levels below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist, bench
+   * - First cut: per-unit drivers, first level on one cycle of the short
+     - 0.66 LSB
+     - 5.48 LSB
+     - not run
+     - schematic array, dac_levels
+   * - Vx gate nfet and pfet 0.42 um, first level on four cycles of the short
+     - 0.58 LSB
+     - not run
+     - not run
+     - extracted array, dac_levels
+   * - Vx gate pfet 0.84 um, short 3 um
+     - 0.72 LSB
+     - 0.52 LSB
+     - 0.91 LSB
+     - extracted array, dac_levels; code 0 sat 2.4 mV above its rail
+       (doc/notes/code-zero-parasitic-charge.md)
+   * - Code 0 taken to its rail twice, high-Vt logic pfets in the drivers
+     - 0.59 LSB
+     - 0.40 LSB
+     - 0.78 LSB
+     - extracted array, dac_levels (Cp/Cu read from code 64: 0.113, 0.083, 0.137)
+
+The next lever is the plan's shorter comparator window, with the controller moving at its end,
+which gives the shares more time and allows a narrower Vx gate.
+
+share_trial_levels (at most 0.25 LSB) and the Vx gate width
+-----------------------------------------------------------
+
+The Vx gate and the hold join gate are identical low-Vt transmission gates (nfet L = 0.15 um,
+pfet L = 0.35 um). dac_share at ss_cold gives the worst trial level against the level from
+charge conservation with Cp, on codes 108 and 150. The Cp/Cu beside each width is the one that
+dac_share read at ff_hot on the schematic array for that width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nfet, pfet width
+     - Trial level error at ss_cold
+     - Cp/Cu at ff_hot
+   * - 0.42, 0.42 um
+     - 4.64 LSB
+     - 0.0925
+   * - 0.84, 0.42 um
+     - 4.38 LSB
+     - 0.109
+   * - 0.42, 0.63 um
+     - 4.14 LSB
+     - 0.097
+   * - 0.42, 0.70 um
+     - 4.07 LSB
+     - 0.0985
+   * - 0.42, 0.84 um
+     - 0.327 LSB
+     - 0.1014
+   * - 0.84, 0.84 um
+     - 0.26 LSB
+     - 0.118
+   * - 0.42, 0.84 um with the short at 3 um (kept)
+     - 0.374 LSB, 0.379 LSB with the high-Vt driver pfets
+     - 0.0991 extracted (array_parasitic)
+
+Below a pfet of 0.84 um a share near 0.85 V does not settle at ss_cold, and the 0.84 um nfet
+pushes Cp/Cu over the specification's 0.1 at ff_hot. The kept width misses 0.25 LSB at ss_cold
+on code 108 at cycle 9. With it, dac_share gives 0.273 LSB at tt and 0.333 LSB at ff_hot, where
+the error grows over the late shares of two units, in which the gates' injection weighs most
+against the Cp/Cu read from the first share. Every conversion still lands within 1 LSB at every
+corner.
+
+share_first_level (at most 0.05 LSB)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Units and short joined for one cycle before the sampling instant
+     - not run
+     - 4.19 LSB
+     - not run
+   * - Units and short joined at cycle 14, short released at the sampling instant (four cycles),
+       Vx gate pfet 0.84 um, short 3 um, high-Vt driver pfets
+     - 0.084 LSB
+     - 0.087 LSB
+     - 0.051 LSB
+
+What is left is the common mode of the first level, moved by the unequal charge that the
+opening short and the Vx gates inject on the two sides. The differential level is exact.
+
+hold_error (at most 0.3 LSB, project row)
+-----------------------------------------
+
+The held difference is short of INP - INN by a gain error (doc/notes/hold-gain-error.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First cut, flipped tops switched away from the plate (figure from the review of the first
+       landing, row 23 of doc/design_review.rst)
+     - 1.08 LSB at code 252
+     - not run
+     - not run
+   * - Flipped tops routed and switched at the plate (kept)
+     - 0.98 LSB
+     - 0.86 LSB
+     - 1.15 LSB
+   * - Bare hold nodes precharged to their own bus while tracking (trial, not kept)
+     - 0.28 LSB
+     - not run
+     - not run
+
+The trial changes the architecture and needs a review before it can be taken.
+
+sampler_stress (at most 1.98 V, project row)
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure at ff_hot
+   * - 1.8 V inverters in the sampler's delay chain and off driver
+     - 2.016 V
+   * - Sampler drive of 5 V devices
+     - 2.012 V
+   * - Every sampler device 5 V, 0.8 pF on each track bus, slow track-line edges (kept)
+     - 2.073 V
+   * - High-Vt logic pfets in the hold driver
+     - 2.083 V
+
+The figure is now set by the direct track gates' pfets: the bus dips 85 mV below ground while
+their gates sit at VDD, and the track nfet line overshoots the rail at the first track edge.

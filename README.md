@@ -14,37 +14,82 @@ This is an 8-bit, 1 MS/s pseudo-differential SAR ADC hard macro for a SKY130 mic
  CLK, RST_N, TEST, FORCE[7:0] -------------------------------------------------------> [sar_ctrl] --> CODE[7:0], DONE, DEC
 ```
 
+doc/operation.rst walks through one frame: the preset, the first level, sampling, a share with balanced release, and the test mode.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | reference input | 1.5 V from the bench; sets the full scale of each input |
+| INP, INN | analog inputs | 0 to VREF each, pseudo-differential; code 128 is INP = INN |
+| CLK | input | 16 MHz, 16 cycles a conversion |
+| RST_N | input | asserted low at once, released on a falling edge of CLK |
+| TEST, FORCE[7:0] | inputs | test mode and the code whose level both arrays build, taken at cycle 0 |
+| CODE[7:0] | output | result of the last frame, updated with DONE |
+| DONE | output | high for one cycle when CODE is new |
+| DEC | output | each raw comparator decision |
+
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the corner named, from the run named. Rows of the specification that are not met yet are listed, with their reasons, in `signoff/pending`.
+The figures below come from single runs, one bench at one corner on one ngspice thread, of `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` (and `signoff/dac_array.toml` for cp_ratio), on the netlists named in the last column. In the converter decks the DAC array is the extracted layout and every other block is the schematic. The rows that are missed are listed, with their reasons, in `signoff/pending`, and doc/attempts.rst records what was tried on each.
 
-| Row | Limit | Figure | Source and run |
-|---|---|---|---|
-| conversion_typical | at most 1 LSB | 1 LSB (codes 3, 252, 39, 127, 128, 149, 196 and 214 for 3, 252, 40, 127, 128, 150, 196 and 213) | schematic, `signoff sim signoff/sar_adc.toml conversion --corner tt` |
-| power | at most 40 uW | 40.3 uW (VDD 24.6 uW, VREF 15.7 uW), not met | schematic, same run |
-| comparator_noise | at most 1.2 mV | 1.15 mV at tt, 0.85 mV at ss_cold, 1.72 mV at ff_hot, not met (estimate from .noise, code-252 point) | schematic, `signoff sim signoff/sar_adc.toml comparator_noise --corner CORNER` |
-| comparator_offset | sigma at most 5 mV | 4.45 mV at the code-252 point | schematic, `signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30` |
-| dac_levels | at most 0.5 LSB | 0.66 LSB at code 192 at tt (5.48 LSB at ss_cold), Cp/Cu 0.091, not met; on the schematic array, the extracted array does not exist yet | schematic, `signoff run signoff/sar_adc.toml` (CI) |
-| dac_gain_error | reported | -0.23 LSB | schematic, same run |
+| Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
+|---|---|---|---|---|---|---|
+| conversion_typical | at most 1 LSB at tt | 1 LSB | | | met | schematic, extracted array |
+| conversion_corners | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | met | schematic, extracted array |
+| power | at most 40 uW at tt | 32.8 uW | 32.3 uW | 38.2 uW | met | schematic, extracted array |
+| held_node_shift | at most 0.3 mV | 0.11 mV | 0.10 mV | 0.14 mV | met | schematic, extracted array |
+| comparator_noise (estimate from .noise) | at most 1.2 mV | 0.79 mV | 0.69 mV | 0.98 mV | met | schematic |
+| comparator_offset (30 seeds) | sigma at most 5 mV | 3.90 mV | | | met | schematic |
+| comparator_decision | at most 20 ns | 9.9 ns | 15.7 ns | 7.2 ns | met | schematic |
+| comparator_startup | at most 2 us | 0.92 us | 1.45 us | 0.67 us | met | schematic |
+| dac_levels | at most 0.5 LSB | 0.59 LSB | 0.40 LSB | 0.78 LSB | missed at tt and ff_hot | extracted array, schematic switches |
+| dac_gain_error | reported | -0.08 LSB | -0.08 LSB | -0.13 LSB | reported | extracted array, schematic switches |
+| cp_ratio (array_parasitic) | at most 0.1 (0.07 aimed) | 0.0915 | 0.0848 | 0.0991 | met, the 0.07 aim missed | extracted array |
+| share_first_level | at most 0.05 LSB | 0.084 LSB | 0.087 LSB | 0.051 LSB | missed | schematic, extracted array |
+| share_trial_levels | at most 0.25 LSB | 0.273 LSB | 0.379 LSB | 0.333 LSB | missed | schematic, extracted array |
+| hold_error | at most 0.3 LSB | 0.98 LSB | 0.86 LSB | 1.15 LSB | missed | schematic |
+| track_settling, hold_settling | at most 0.1 LSB | 0.017, 0.000 LSB | 0.062, 0.000 LSB | 0.005, 0.007 LSB | met | schematic |
+| hold_short_leakage | at most 1.5 nA | 0.006 nA | 0.002 nA | 0.27 nA | met | schematic |
+| sampling_order, tracking_order | at least 0 ns | 0.35, 0.40 ns | 0.59, 0.65 ns | 0.28, 0.32 ns | met | schematic |
+| sampler_stress | at most 1.98 V | 1.90 V | 1.71 V | 2.08 V | missed at ff_hot | schematic |
+| track_bus_dip | at least -0.1 V | -0.067 V | -0.049 V | -0.085 V | met | schematic |
+
+The power row covers VDD and VREF at 1 MS/s, without the controller's logic: VDD 12.0 uW and VREF 20.8 uW at tt, VDD 9.0 uW and VREF 23.3 uW at ss_cold, VDD 19.8 uW and VREF 18.4 uW at ff_hot. The eight inputs (codes 3, 252, 40, 127, 128, 150, 196 and 213, the first of them right after the supply ramp and reset) read 3, 252, 40, 127, 128, 149, 196 and 214 at all three corners. At ff_hot the drivers' leakage was most of the excess before their logic pfets became high-Vt (doc/notes/driver-leakage-at-ff-hot.md).
+
+The drawn array measures 214.86 by 172.90 um (37,149 um2, doc/dac_array_layout.png). Its Cp/Cu is read by array_parasitic on the extracted array with its unit switches and the comparator input in reset, against the specification's 0.1 and the plan's own budget of 0.07.
+
+The model, the controller's flow and the rows that depend on them (dnl, inl, model_agreement, logic_bench, logic_reset and the flow rows) are not built yet and stand in `signoff/pending`. Records kept outside CI, each written by its make target from its own runs:
+
+| Record | What it shows |
+|---|---|
+| doc/crossings.rst | each block's shortest bench at ss with 1.62 V and 105 C, ff with 1.62 V and -40 C, and passives against transistors; cp_ratio reaches 0.107 at ss with low capacitors and hold_short_leakage 3.47 nA at ss with 105 C, both listed in `signoff/pending` |
+| doc/offsets.rst | the 30 offset seeds at ss_cold (3.98 mV sigma) and ff_hot (3.98 mV sigma) |
+| doc/tester_view.rst | codes 0, 31, 32, 191 and 192 as a tester finds them on the whole macro at tt; each has one clean transition, 0.20 to 0.70 LSB from Vxp - Vxn read in reset against the 0.15 LSB that a tester needs, listed in `signoff/pending` |
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45 with Icarus Verilog for d_cosim, and the SKY130 kit under `PDK_ROOT`. `signoff` is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, ngspice 45 with Icarus Verilog for d_cosim, Python 3 with gdstk, and the SKY130 kit under `PDK_ROOT`. `signoff` is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Build the netlists and the controller, then convert the eight fixed inputs at the typical corner:
+Build the netlists, the controller and the array layout, then convert the eight fixed inputs at the typical corner:
 
 ```
-make
-signoff sim signoff/sar_adc.toml conversion --corner tt
+make all layout
+signoff sim signoff/sar_adc.toml conversion --corner tt -j 1
 ```
 
-The tests (the controller bench, then `signoff run` on every configuration in `signoff/`) are run by
+That transient took 21.5 minutes (1,288 s) on one core (`/usr/bin/time signoff sim signoff/sar_adc.toml conversion --corner tt -j 1`, with seven other single-thread runs on the 8 cores). The converter holds 1,814 MOSFETs, as `make count` prints from the flattened top netlist; it fails above 2,000.
+
+The tests (the controller bench, the MOSFET count, then `signoff run` on every configuration in `signoff/`) are run by
 
 ```
 make test
 ```
 
-and CI runs `.ci/run`, which installs what it needs and calls `make test`.
+and CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone, `HOME= bash .ci/run` took CI_TIME on 8 cores and ended SIGNOFF OPEN for sar_adc and SIGNOFF PASS for dac_array.
+
+Records that are too long for CI are make targets: `make crossings`, `make offsets` and `make tester-view` each run their benches and rewrite their page in doc/.
 
 ## Layout of the project
 
@@ -52,10 +97,10 @@ and CI runs `.ci/run`, which installs what it needs and calls `make test`.
 |---|---|
 | spice/ | one hand-written subcircuit a block; `sar_adc.spice`, `hold_array.spice` and `dac_array.spice` are written by scripts in tools/ |
 | rtl/ | the controller and its d_cosim wrapper |
-| benches/ | ngspice decks run by `signoff`; `conversion.spice`, `dac_levels.spice` and `controller.spice` are written by scripts in tools/ |
-| tests/ | the controller's self-checking bench |
+| benches/ | ngspice decks run by `signoff`; the converter decks and `controller.spice` are written by scripts in tools/ |
+| tests/ | the controller's self-checking bench and the planted faults |
+| tools/ | the netlist and deck writers, the array layout script, the MOSFET count and the record runner |
 | tables/ | gm/ID and inverter delay tables at the three corners, written by `make tables` |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the notes on design failures |
-
-A whole `signoff run` takes about 38 minutes on 8 cores, most of it in the three converter transients (about 37 minutes and 3.9 GB each), so CI is over its 30-minute aim. At ss_cold the converter misses (code 3 reads 63), and the slow corner is the next step together with the drivers' power.
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/, records/ | configurations kept outside signoff/ for the crossings and the tester's view |
+| doc/ | the frame walk-through, the design review, the records, the attempts on open rows and the notes on design failures |
