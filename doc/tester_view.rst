@@ -15,31 +15,31 @@ in signoff/pending.
 
    * - Code
      - Transition against the level
-     - Against 0.15 LSB
+     - Status from signoff
      - Netlist
      - Run
    * - 0
      - 0.7012 LSB
-     - missed
+     - missed on the schematic
      - schematic
      - ``signoff sim records/tester_view.toml tester_view_0 --corner tt``
    * - 31
      - 0.3217 LSB
-     - missed
+     - missed on the schematic
      - schematic
      - ``signoff sim records/tester_view.toml tester_view_31 --corner tt``
    * - 32
      - 0.3044 LSB
-     - missed
+     - missed on the schematic
      - schematic
      - ``signoff sim records/tester_view.toml tester_view_32 --corner tt``
    * - 191
      - 0.3703 LSB
-     - missed
+     - missed on the schematic
      - schematic
      - ``signoff sim records/tester_view.toml tester_view_191 --corner tt``
    * - 192
      - 0.1974 LSB
-     - missed
+     - missed on the schematic
      - schematic
      - ``signoff sim records/tester_view.toml tester_view_192 --corner tt``

@@ -4,6 +4,7 @@ doc/crossings.rst, doc/offsets.rst or doc/tester_view.rst, from the values.csv t
 run leaves."""
 
 import csv
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -31,17 +32,30 @@ TESTER_CODES = [0, 31, 32, 191, 192]
 
 
 def run(name, arguments):
-    """One signoff sim, one ngspice thread; its rows as read from values.csv."""
+    """One signoff sim, one ngspice thread; its rows as read from values.csv, and the status that
+    signoff printed for each row."""
     folder = OUT / name
     command = ["signoff", "sim", *arguments, "-j", "1", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
+    statuses = dict(re.findall(r"^row (\S+), ([^:]+):", result.stdout, re.M))
     values = folder / "spec" / "values.csv"
     if not values.exists():
         return command, [{"row": "(no figure)", "where": "", "value": "run failed, see build/records/" + name + ".log",
-                          "unit": "", "netlist": ""}]
+                          "unit": "", "netlist": ""}], statuses
     with values.open() as handle:
-        return command, list(csv.DictReader(handle))
+        return command, list(csv.DictReader(handle)), statuses
+
+
+def run_all(jobs, workers):
+    """Each (name, arguments) job through run(), in order."""
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
+def shown(command):
+    """The command as a reader would type it, without the thread count and run folder."""
+    return "``" + " ".join(command[:-4]) + "``"
 
 
 def figure(value):
@@ -61,69 +75,60 @@ def table(header, rows):
     return lines
 
 
+def write_page(name, title, intro, header, rows):
+    text = [title, "=" * len(title), "", *intro, "", *table(header, rows)]
+    (ROOT / "doc" / name).write_text("\n".join(text) + "\n")
+
+
 def crossings(workers):
-    jobs = []
+    jobs, cases = [], []
     for block, config, bench in BLOCKS:
         for number, (crossing, folder, arguments) in enumerate(CROSSINGS):
-            name = f"{bench}_crossing{number}"
-            jobs.append((block, bench, crossing, name, [f"{folder}/{config}.toml", bench, *arguments]))
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda job: run(job[3], job[4]), jobs))
+            jobs.append((f"{bench}_crossing{number}", [f"{folder}/{config}.toml", bench, *arguments]))
+            cases.append((block, crossing))
     rows = []
-    for (block, bench, crossing, _, _), (command, values) in zip(jobs, results):
+    for (block, crossing), (command, values, _) in zip(cases, run_all(jobs, workers)):
         for value in values:
-            rows.append([block, crossing, value["row"], figure(value),
-                         value["netlist"], "``" + " ".join(command[:-4]) + "``"])
-    text = ["Crossings", "=========", "",
-            "Each block's shortest bench was run once at the crossings that the supply, temperature and",
-            "passive ranges allow beyond the three locked corners. This file is written by",
-            "``make crossings`` (tools/record_runs.py) from the runs it lists; every figure is from the",
-            "netlist named in its row, and a row that misses its limit is listed in signoff/pending.", "",
-            *table(["Block", "Crossing", "Row", "Figure", "Netlist", "Run"], rows)]
-    (ROOT / "doc" / "crossings.rst").write_text("\n".join(text) + "\n")
+            rows.append([block, crossing, value["row"], figure(value), value["netlist"], shown(command)])
+    write_page("crossings.rst", "Crossings",
+               ["Each block's shortest bench was run once at the crossings that the supply, temperature and",
+                "passive ranges allow beyond the three locked corners. This file is written by",
+                "``make crossings`` (tools/record_runs.py) from the runs it lists; every figure is from the",
+                "netlist named in its row, and a row that misses its limit is listed in signoff/pending."],
+               ["Block", "Crossing", "Row", "Figure", "Netlist", "Run"], rows)
 
 
 def offsets(workers):
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda corner: run(f"offset_{corner}", ["signoff/sar_adc.toml", "comparator_offset",
-                                                                          "--corner", corner, "--samples", "30"]),
-                                OFFSET_CORNERS))
+    jobs = [(f"offset_{corner}", ["signoff/sar_adc.toml", "comparator_offset", "--corner", corner, "--samples", "30"])
+            for corner in OFFSET_CORNERS]
     rows = []
-    for corner, (command, values) in zip(OFFSET_CORNERS, results):
+    for corner, (command, values, _) in zip(OFFSET_CORNERS, run_all(jobs, workers)):
         for value in values:
-            rows.append([corner, value["row"], figure(value), value["netlist"],
-                         "``" + " ".join(command[:-4]) + "``"])
-    text = ["Comparator offset at the extreme corners", "========================================", "",
-            "The offset row is held at tt with 30 fixed seeds. The same 30 seeds were run at ss_cold and",
-            "ff_hot by ``make offsets`` (tools/record_runs.py), which writes this file from its runs.", "",
-            *table(["Corner", "Row", "Sigma", "Netlist", "Run"], rows)]
-    (ROOT / "doc" / "offsets.rst").write_text("\n".join(text) + "\n")
+            rows.append([corner, value["row"], figure(value), value["netlist"], shown(command)])
+    write_page("offsets.rst", "Comparator offset at the extreme corners",
+               ["The offset row is held at tt with 30 fixed seeds. The same 30 seeds were run at ss_cold and",
+                "ff_hot by ``make offsets`` (tools/record_runs.py), which writes this file from its runs."],
+               ["Corner", "Row", "Sigma", "Netlist", "Run"], rows)
 
 
 def tester_view(workers):
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda code: run(f"tester_view_{code}", ["records/tester_view.toml", f"tester_view_{code}",
-                                                                          "--corner", "tt"]),
-                                TESTER_CODES))
+    jobs = [(f"tester_view_{code}", ["records/tester_view.toml", f"tester_view_{code}", "--corner", "tt"])
+            for code in TESTER_CODES]
     rows = []
-    for code, (command, values) in zip(TESTER_CODES, results):
+    for code, (command, values, statuses) in zip(TESTER_CODES, run_all(jobs, workers)):
         for value in values:
-            try:
-                met = "met" if float(value["value"]) <= 0.15 else "missed"
-            except ValueError:
-                met = "no figure"
-            rows.append([str(code), figure(value), met, value["netlist"], "``" + " ".join(command[:-4]) + "``"])
-    text = ["Tester's view of the test mode", "==============================", "",
-            "A tester forces a code, ramps the input and reads the transition from the comparator's last",
-            "decision. ``make tester-view`` (tools/record_runs.py) runs the whole macro in test mode at tt",
-            "for codes 0, 31, 32, 191 and 192, seventeen frames a code with the input an eighth of an LSB",
-            "apart across +-1 LSB of the ideal level, and writes this file from its runs. Each figure is the",
-            "distance of the transition from Vxp - Vxn read in reset, in LSB, against the review's 0.15 LSB;",
-            "the transition is known to +-1/16 LSB. 9.99 means that no single transition was found inside",
-            "the window. Every figure is from the netlist named in its row; a miss stays in this record and",
-            "in signoff/pending.", "",
-            *table(["Code", "Transition against the level", "Against 0.15 LSB", "Netlist", "Run"], rows)]
-    (ROOT / "doc" / "tester_view.rst").write_text("\n".join(text) + "\n")
+            status = statuses.get(value["row"], "no status printed by signoff")
+            rows.append([str(code), figure(value), status, value["netlist"], shown(command)])
+    write_page("tester_view.rst", "Tester's view of the test mode",
+               ["A tester forces a code, ramps the input and reads the transition from the comparator's last",
+                "decision. ``make tester-view`` (tools/record_runs.py) runs the whole macro in test mode at tt",
+                "for codes 0, 31, 32, 191 and 192, seventeen frames a code with the input an eighth of an LSB",
+                "apart across +-1 LSB of the ideal level, and writes this file from its runs. Each figure is the",
+                "distance of the transition from Vxp - Vxn read in reset, in LSB, against the review's 0.15 LSB;",
+                "the transition is known to +-1/16 LSB. 9.99 means that no single transition was found inside",
+                "the window. Every figure is from the netlist named in its row; a miss stays in this record and",
+                "in signoff/pending."],
+               ["Code", "Transition against the level", "Status from signoff", "Netlist", "Run"], rows)
 
 
 if __name__ == "__main__":

@@ -103,6 +103,11 @@ def inputs(inp, inn):
             "rinn inn_source inn 2k"]
 
 
+def done_read(frame):
+    """The frame's DONE strobe and read_FRAME, the middle of it, where CODE is read."""
+    return [f"meas tran done_{frame} when v(done)=0.9 rise={frame + 1}", f"let read_{frame} = done_{frame} + 31n"]
+
+
 def conversion():
     stimulus = inputs(*zip(*(levels(code, mode) for code, mode in INPUTS)))
     core = ["* converter and controller",
@@ -113,7 +118,7 @@ def conversion():
 
     # code bits, read in the middle of each DONE strobe
     for frame in range(len(INPUTS)):
-        measures += [f"meas tran done_{frame} when v(done)=0.9 rise={frame + 1}", f"let read_{frame} = done_{frame} + 31n"]
+        measures += done_read(frame)
         measures += [f"meas tran bit{bit}_{frame} find v(code{bit}) at=$&read_{frame}" for bit in range(8)]
     # held difference after the d7 reset against its value before the comparator first fires
     for frame in range(len(INPUTS)):
@@ -259,8 +264,7 @@ def tester_view(code):
     frames = len(TESTER_STEPS)
     measures = []
     for frame in range(frames):
-        measures += [f"meas tran done_{frame} when v(done)=0.9 rise={frame + 1}",
-                     f"let read_{frame} = done_{frame} + 31n",
+        measures += [*done_read(frame),
                      f"meas tran last_{frame} find v(code0) at=$&read_{frame}",
                      f"meas tran vxp_{frame} find v(xadc.vxp) at={FIRST_FRAME + frame * FRAME + LEVEL_READ}n",
                      f"meas tran vxn_{frame} find v(xadc.vxn) at={FIRST_FRAME + frame * FRAME + LEVEL_READ}n"]
