@@ -58,7 +58,7 @@ The figures below come from single runs, one bench at one corner on one ngspice 
 
 The power row covers VDD and VREF at 1 MS/s, without the controller's logic: VDD 12.0 uW and VREF 20.8 uW at tt, VDD 9.0 uW and VREF 23.3 uW at ss_cold, VDD 19.8 uW and VREF 18.4 uW at ff_hot. The eight inputs (codes 3, 252, 40, 127, 128, 150, 196 and 213, the first of them right after the supply ramp and reset) read 3, 252, 40, 127, 128, 149, 196 and 214 at all three corners. At ff_hot the drivers' leakage was most of the excess before their logic pfets became high-Vt (doc/notes/driver-leakage-at-ff-hot.md).
 
-The drawn array measures 214.86 by 172.90 um (37,149 um2, doc/dac_array_layout.png). Its Cp/Cu is read by array_parasitic on the extracted array with its unit switches and the comparator input in reset, against the specification's 0.1 and the plan's own budget of 0.07.
+The drawn array measures 214.86 by 172.90 um (37,149 um2), as `make layout` prints from the drawn layout (doc/dac_array_layout.png). Its Cp/Cu is read by array_parasitic on the extracted array with its unit switches and the comparator input in reset, against the specification's 0.1 and the plan's own budget of 0.07.
 
 The model, the controller's flow and the rows that depend on them (dnl, inl, model_agreement, logic_bench, logic_reset and the flow rows) are not built yet and stand in `signoff/pending`. Records kept outside CI, each written by its make target from its own runs:
 

@@ -1,6 +1,7 @@
 # Test-mode transitions away from the level read in reset
 
-The tester's-view run at tt (doc/tester_view.rst) found one clean transition for each of codes 0,
+The tester's-view run at tt (`make tester-view`, doc/tester_view.rst, schematic blocks with the
+extracted array) found one clean transition for each of codes 0,
 31, 32, 191 and 192, but away from Vxp - Vxn read in reset by -0.70, +0.32, -0.30, -0.37 and
 +0.20 LSB (transition minus level), against the 0.15 LSB that a tester needs. The spread has no
 single sign, so it is neither the hold path's gain error alone nor one offset. When a code stops
