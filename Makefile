@@ -13,6 +13,7 @@ netlists:
 	$(PYTHON) tools/write_dac_array.py
 	$(PYTHON) tools/write_conversion_bench.py
 	$(PYTHON) tools/write_front_end_benches.py
+	$(PYTHON) tools/write_kick_benches.py
 
 # the committed netlists and decks must be what their scripts write
 generated: netlists

@@ -108,10 +108,24 @@ share_first_level (at most 0.05 LSB)
        Vx gate pfet 0.84 um, short 3 um, high-Vt driver pfets
      - 0.084 LSB
      - 0.087 LSB
-     - 0.051 LSB
+     - 0.051 LSB (kept)
+   * - Unit ground switch widened from 0.5 to 1 um, so that its charge at opening balances the
+       VREF pfet's (trial, not kept)
+     - 0.039 LSB
+     - 0.053 LSB
+     - 0.095 LSB
 
-What is left is the common mode of the first level, moved by the unequal charge that the
-opening short and the Vx gates inject on the two sides. The differential level is exact.
+What is left is the common mode of the first level. When the units leave their rails for the
+join at cycle 14, the 1.5 um VREF pfets inject more charge than the 0.5 um ground nfets, and
+after a frame that ended low on the P side every P unit leaves ground and every N unit leaves
+VREF. The differential level is exact. A bench of one unit pair with its driver (run outside the
+project's benches, one deck a width and corner) put the balance at about 1.15 um at tt, but the
+balance moves with the corner: at 1.15 um the pair gave +0.36 mV at ss_cold and -0.68 mV at
+ff_hot on 1 pF. The third attempt took 1 um. dac_share then gave the figures above and
+share_trial_levels 0.320, 0.404 and 0.365 LSB at tt, ss_cold and ff_hot, worse at every corner
+than with 0.5 um (0.273, 0.379 and 0.333), so the switch was left at 0.5 um. Even with the
+rails balanced, the first frame after reset and the frame after it differ by about 0.6 mV in
+common mode (tt), a part the switch width does not reach.
 
 hold_error (at most 0.3 LSB, project row)
 -----------------------------------------
@@ -160,3 +174,34 @@ sampler_stress (at most 1.98 V, project row)
 
 The figure is now set by the direct track gates' pfets: the bus dips 85 mV below ground while
 their gates sit at VDD, and the track nfet line overshoots the rail at the first track edge.
+
+comparator_threshold (at most 0.15 LSB, project row)
+----------------------------------------------------
+
+The trip point on the floating hold and Vx nodes of the last decisions, against the same
+comparator on stiff sources (benches/comparator_threshold.spice). Run alone at ff_hot from a
+copy of the deck, Vx floating gave -1.49 LSB and the hold nodes floating +1.64 LSB: the kick
+moves the hold nodes about 10% more (doc/notes/kick-imbalance-at-full-scale.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure at ff_hot
+     - hold_error at ff_hot
+   * - Hold node wiring 8 fF, as estimated before the array was drawn (kept)
+     - 0.151 LSB
+     - 1.15 LSB
+   * - Hold node wiring 12 fF, the extracted Vx trunks' (not kept: hold_error 1.02 and 0.89 LSB
+       at tt and ss_cold, worse by 0.03 to 0.04 LSB at every corner)
+     - 0.149 LSB
+     - 1.19 LSB
+   * - 10 fF to ground and 2 fF between the hold nodes, as between the Vx trunks (not kept)
+     - 0.151 LSB
+     - not run
+   * - The DAC unit tops' extracted parasitic on the direct hold tops, 62 fF (120 fF in a
+       second run); not kept: the held common mode moves by -54 mV (-97 mV) for inputs with
+       INN at 0 V, and the conversion deck at tt with 62 fF read code 150 (INN at 0 V) as 143,
+       196 as 194 and 213 as 216
+     - 0.095 LSB (0.047 LSB)
+     - 0.69 LSB (0.54 LSB)

@@ -53,10 +53,13 @@ the test or run that covers each case, and says plainly where that test is not b
      - serious
      - Hold nodes built from 28 units and released in step with the shares, through switches
        identical to the Vx switches.
-     - ``make tester-view`` finds the test-mode transitions at codes 0, 31, 32, 191 and 192
-       from the last decision against Vxp - Vxn read in reset, within 0.15 LSB, and records
-       them in doc/tester_view.rst. The comparator threshold bench at full scale is not built
-       yet (signoff/pending).
+     - benches/comparator_threshold.spice (project row comparator_threshold, at most 0.15 LSB):
+       the comparator's trip point on the hold and Vx nodes as the macro builds them at the
+       last decisions of codes 252 and 3, floating as in the converter, against the same
+       comparator on stiff sources, at every corner. ``make tester-view`` finds the test-mode
+       transitions at codes 0, 31, 32, 191 and 192 from the last decision against Vxp - Vxn
+       read in reset and records them in doc/tester_view.rst; all five miss 0.15 LSB
+       (signoff/pending).
    * - 6
      - The offset bench measured where the offset is smallest (mid-scale).
      - serious
@@ -178,8 +181,10 @@ the test or run that covers each case, and says plainly where that test is not b
      - serious
      - The controller runs on cclk, delayed by four gate-loaded inverters in clock_gate, and the
        decks set the d_cosim output delay to 0.25 ns.
-     - The converter decks at every corner. The kick-return bench at the code-252 levels is not
-       built yet (signoff/pending).
+     - The converter decks at every corner, and benches/kick_return.spice (project row
+       kick_return, at most 0.15 LSB): at the levels of codes 252 and 3, one unit pair leaves
+       Vx on cclk through its own driver with the decks' 0.25 ns clock-to-output, and the
+       kept pair's level is read against the same case with the comparator held in reset.
    * - 23
      - The flipped units' top-plate parasitic gave -1.08 LSB at code 252.
      - serious

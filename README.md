@@ -44,6 +44,8 @@ The figures below come from single runs, one bench at one corner on one ngspice 
 | comparator_offset (30 seeds) | sigma at most 5 mV | 3.90 mV | | | met | schematic |
 | comparator_decision | at most 20 ns | 9.9 ns | 15.7 ns | 7.2 ns | met | schematic |
 | comparator_startup | at most 2 us | 0.92 us | 1.45 us | 0.67 us | met | schematic |
+| comparator_threshold (trip point on the floating nodes at full scale) | at most 0.15 LSB | 0.099 LSB | 0.063 LSB | 0.151 LSB | missed at ff_hot | schematic, extracted array |
+| kick_return (kept pair after a unit leaves on cclk) | at most 0.15 LSB | 0.060 LSB | 0.039 LSB | 0.091 LSB | met | schematic, extracted array |
 | dac_levels | at most 0.5 LSB | 0.59 LSB | 0.40 LSB | 0.78 LSB | missed at tt and ff_hot | extracted array, schematic switches |
 | dac_gain_error | reported | -0.08 LSB | -0.08 LSB | -0.13 LSB | reported | extracted array, schematic switches |
 | cp_ratio (array_parasitic) | at most 0.1 (0.07 aimed) | 0.0915 | 0.0848 | 0.0991 | met, the 0.07 aim missed | extracted array |
