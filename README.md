@@ -89,7 +89,7 @@ The tests (the controller bench, the MOSFET count, then `signoff run` on every c
 make test
 ```
 
-and CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone, `HOME= bash .ci/run` took 20.3 minutes (1,215 s) in one run and 21.5 minutes (1,291 s, the signoff run of sar_adc 1,257 s) in a second on the commit just before this sentence was written, each on 8 cores, and each ended SIGNOFF OPEN for sar_adc and SIGNOFF PASS for dac_array.
+and CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone, `HOME= bash .ci/run` took 25.5 minutes (1,527 s, the spec check of sar_adc 1,388 s) on 8 cores on commit 1923d80, which added the comparator_threshold and kick_return benches, and ended SIGNOFF OPEN for sar_adc and SIGNOFF PASS for dac_array; before those benches it took 20.3 and 21.5 minutes (1,215 s and 1,291 s).
 
 Records that are too long for CI are make targets: `make crossings`, `make offsets` and `make tester-view` each run their benches and rewrite their page in doc/.
 
