@@ -12,11 +12,9 @@ it rises, so the nodes float, as in the converter, when the comparator fires.
 
 from pathlib import Path
 
+from write_conversion_bench import LSB, PERIOD, UNITS, VREF, worst
+
 ROOT = Path(__file__).resolve().parent.parent
-UNITS = 28
-VREF = 1.5
-LSB = 2 * VREF / 256
-PERIOD = 62.5
 HIGH = 30.75  # the decks' clock: rise at 0, high until 31.25 ns, fall 0.5 ns
 JOINED_PAIRS = (0, 1)
 JOINED_HOLD = (13, 27)  # join group 5, the units left at the last two decisions
@@ -83,12 +81,10 @@ def nodes(leaving_pair):
 
 def precharge(closed):
     """Ideal switches from the level sources onto the nodes and the joined unit tops; closed is a
-    list of (from, to) in ns."""
-    points = ["0 1"] if closed[0][0] == 0 else ["0 0"]
-    for start, stop in closed:
-        if start > 0:
-            points += [f"{start}n 0", f"{start + 0.1}n 1"]
-        points += [f"{stop}n 1", f"{stop + 0.1}n 0"]
+    list of (from, to) in ns, the first from 0, so the operating point is solved with the levels on."""
+    points = ["0 1", f"{closed[0][1]}n 1", f"{closed[0][1] + 0.1}n 0"]
+    for start, stop in closed[1:]:
+        points += [f"{start}n 0", f"{start + 0.1}n 1", f"{stop}n 1", f"{stop + 0.1}n 0"]
     lines = ["* level switches: ideal, so they inject nothing when they open",
              ".model level_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
              f"vpre pre 0 pwl({' '.join(points)})"]
@@ -153,8 +149,7 @@ def threshold():
               f"let trip_ideal_3_lsb = di3 / {LSB}",
               "let shift_252 = abs(trip_252_lsb - trip_ideal_252_lsb)",
               "let shift_3 = abs(trip_3_lsb - trip_ideal_3_lsb)",
-              "let kick_shift_lsb = shift_252",
-              "if shift_3 gt kick_shift_lsb", "  let kick_shift_lsb = shift_3", "end",
+              *worst(["shift_252", "shift_3"], "kick_shift_lsb"),
               "print trip_252_lsb trip_ideal_252_lsb trip_3_lsb trip_ideal_3_lsb",
               "print kick_shift_lsb",
               ".endc", ".end"]
@@ -221,10 +216,8 @@ def kick_return():
             lines += [f"let residue_{base} = abs(vxp_{base}_fire - vxn_{base}_fire - vxp_{base}_reset + vxn_{base}_reset) / {LSB}",
                       f"let kept_mv_{base} = (vxp_{base}_fire - vxp_{base}_reset) * 1000"]
             names.append(base)
-    lines += [f"let kick_return_lsb = residue_{names[0]}"]
-    for name in names[1:]:
-        lines += [f"if residue_{name} gt kick_return_lsb", f"  let kick_return_lsb = residue_{name}", "end"]
-    lines += ["print " + " ".join(f"kept_mv_{name}" for name in names),
+    lines += [*worst([f"residue_{name}" for name in names], "kick_return_lsb"),
+              "print " + " ".join(f"kept_mv_{name}" for name in names),
               "print " + " ".join(f"residue_{name}" for name in names),
               "print kick_return_lsb", ".endc", ".end"]
     return "\n".join(lines) + "\n"
