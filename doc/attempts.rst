@@ -121,7 +121,8 @@ after a frame that ended low on the P side every P unit leaves ground and every 
 VREF. The differential level is exact. A bench of one unit pair with its driver (run outside the
 project's benches, one deck a width and corner) put the balance at about 1.15 um at tt, but the
 balance moves with the corner: at 1.15 um the pair gave +0.36 mV at ss_cold and -0.68 mV at
-ff_hot on 1 pF. The third attempt took 1 um. dac_share then gave the figures above and
+ff_hot on 1 pF. The third attempt took 1 um. dac_share (schematic blocks, extracted array)
+then gave the figures above and
 share_trial_levels 0.320, 0.404 and 0.365 LSB at tt, ss_cold and ff_hot, worse at every corner
 than with 0.5 um (0.273, 0.379 and 0.333), so the switch was left at 0.5 um. Even with the
 rails balanced, the first frame after reset and the frame after it differ by about 0.6 mV in
@@ -179,7 +180,8 @@ comparator_threshold (at most 0.15 LSB, project row)
 ----------------------------------------------------
 
 The trip point on the floating hold and Vx nodes of the last decisions, against the same
-comparator on stiff sources (benches/comparator_threshold.spice). Run alone at ff_hot from a
+comparator on stiff sources (benches/comparator_threshold.spice, schematic blocks with the
+extracted array; hold_error from hold_sampling on the schematic). Run alone at ff_hot from a
 copy of the deck, Vx floating gave -1.49 LSB and the hold nodes floating +1.64 LSB: the kick
 moves the hold nodes about 10% more (doc/notes/kick-imbalance-at-full-scale.md).
 

@@ -14,7 +14,7 @@ The comparator threshold bench (benches/comparator_threshold.spice) now separate
 the hold path at full scale: on the macro's own floating nodes the trip point moves 0.099 LSB at
 tt, away from mid-scale (doc/notes/kick-imbalance-at-full-scale.md). That is smaller than four
 of the five misses and has one sign, so the kick is not their main cause. The hold sampling
-bench shows a part of the hold path that could be: at full scale the held difference is about
+bench (schematic) shows a part of the hold path that could be: at full scale the held difference is about
 1 LSB short of INP - INN at the first decision (hold_error) but only about 0.23 LSB short at the
 end of the frame, after the hold groups have released (end_error in its log, tt). Whether Vx
 moves alike at the same releases has not been measured.
