@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VVP := build/sar_ctrl.vvp
 
-.PHONY: all netlists generated rtl tables logic count layout crossings offsets tester-view test signoff clean
+.PHONY: all netlists generated rtl tables logic count model layout crossings offsets tester-view test signoff clean
 
 all: netlists rtl
 
@@ -58,13 +58,19 @@ build/sar_ctrl_tb.vvp: rtl/sar_ctrl.sv tests/logic/sar_ctrl_tb.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
+# the behavioural model's tests, and the level at every decision for the controller's testbench
+model:
+	$(PYTHON) -m pytest -q tests/model
+	mkdir -p build
+	$(PYTHON) -m model.export_levels build/levels.txt
+
 signoff: all layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: generated rtl logic count signoff
+test: generated rtl logic count model signoff
 
 clean:
 	rm -rf build

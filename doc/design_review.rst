@@ -24,14 +24,16 @@ the test or run that covers each case, and says plainly where that test is not b
      - The averaging scheme's Table I allocation 2, 2, 4, 4, 6, 10, 14 with all 28 units of a
        side making the first level.
      - tests/logic/sar_ctrl_tb.sv walks all 256 codes and all 256 test levels with an ideal
-       DAC and checks the unit count at every decision (``make logic``). The model's own walk
-       and the planted 8, 8 fault are not built yet (signoff/pending).
+       DAC and checks the unit count at every decision (``make logic``). The model follows the
+       controller's unit picks, and tests/model/test_levels.py finds every conversion level and
+       every test level exact at Cp = 0. The planted 8, 8 fault is not built yet (signoff/pending).
    * - 2
      - The printed level equation of the reference does not conserve charge. One share at
        Cp = Cu differs by a factor of 2 on one Cp term.
      - serious for the model
      - Level derived from charge conservation.
-     - Model known-answer test, not built yet (signoff/pending).
+     - tests/model/test_share.py works one share at Cp = Cu by hand (2/3 V), which the planted
+       fault tests/faults/model_cp_factor.patch fails.
    * - 3
      - Cu = 10 Cp fails the test-mode levels. At Cp/Cu = 0.1 code 64 sits 0.502 LSB off the
        endpoint line, and at the low-capacitance corner 0.56 LSB.
@@ -39,7 +41,10 @@ the test or run that covers each case, and says plainly where that test is not b
      - Cp/Cu at most 0.07 at every corner, counted with the comparator in reset.
      - array_parasitic prints the extracted Cp/Cu (cp_ratio in signoff/dac_array.toml), and
        dac_levels judges codes 64, 128 and 192 on the extracted array at every corner, with its
-       own Cp/Cu beside them. The model's known answers are not built yet (signoff/pending).
+       own Cp/Cu beside them. tests/model/test_levels.py checks the model's test levels at
+       Cp/Cu = 0.1 and 0.07 against these figures, which take code 0 on the rail. The
+       controller's extra turn leaves code 0 at 128 (Cp/(28 Cu + Cp))^2 steps of VREF/256
+       (0.0016 LSB at 0.1), so the model reads 0.5005 and -0.3108 LSB at 0.1.
    * - 4
      - With the input common mode pinned at VREF/2, INP = 1.00 V and INN = 0.20 V convert
        26 LSB low.
