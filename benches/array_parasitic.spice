@@ -177,6 +177,8 @@ foreach unit tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp
   let to = (k + 2) * 10n - 0.5n
   meas tran q integ i(vc_$unit) from=$&from to=$&to
   let cu[k] = abs(q) / 0.1
+  let unit_ff = cu[k] / 1f
+  echo "cu_$unit = $&unit_ff"
   let k = k + 1
 end
 let cu_ff = vecmin(cu) / 1f
