@@ -74,7 +74,8 @@ instead of the decisions and stops once the remaining lower bits are zero, so ea
 exactly FORCE VREF/256 (mirrored on N) from its last share until the preset at cycle 13. Code 0 is
 the ground rail on P (VREF on N) on every unit and needs no share. Its units leave Vx for the rail
 at d7 and rejoin at cycle 5, then go to the rail and back once more at cycles 6 and 7, because Vx's
-own parasitic still holds VREF/2 from the first level and would leave Vxp about 2.4 mV high. The
+own parasitic still holds VREF/2 from the first level and would leave Vxp about 2.4 mV high.
+Every hold unit stays joined in that frame, so the hold node carries 28 units like Vx. The
 comparator still fires in every decision cycle, DEC shows each raw decision, and at DONE CODE holds
 the frame's raw decisions, so a tester ramps the input and finds the transition from DEC. The level
 is rebuilt every frame and never droops for more than one frame. doc/tester_view.rst records this
@@ -86,4 +87,6 @@ Reset
 RST_N asserts at once and is released on a falling edge into cycle 12. While it is asserted the
 samplers and hold units sit in hold with the hold short closed, so the bootstrap capacitors
 charge, and the first frame after release gets its full track phase. DONE stays low until a
-frame has run through its decisions.
+frame has run through its decisions. The controller reads DEC only on the falling edge of a cycle
+in which comp_en was high, so DEC keeps its reset value until the first decision and CODE until
+the first DONE.

@@ -171,8 +171,9 @@ module sar_ctrl #(
       done <= 1'b0;
       comp_en <= deciding(next_cycle + 4'd1);
 
-      // decisions narrow the range
-      if (deciding(next_cycle)) begin
+      // Decisions narrow the range. DEC is read only where comp_en shows that the comparator
+      // fired, because the first edge after reset is a cycle 13 with no decision behind it.
+      if (deciding(next_cycle) && comp_en) begin
         dec_out <= dec;
         decisions <= {decisions[6:0], dec};
         if (next_cycle != 4'd13) begin
@@ -280,8 +281,9 @@ module sar_ctrl #(
           default: ;
         endcase
 
-      // hold units leave in step with the shares
-      if (building)
+      // Hold units leave in step with the shares. Code 0 in test mode keeps all 28 units on Vx,
+      // so every hold unit stays joined.
+      if (building && !(test_mode && forced == 8'd0))
         case (next_cycle)
           4'd5:  join_group[0] <= 1'b0;
           4'd7:  join_group[1] <= 1'b0;
