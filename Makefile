@@ -49,14 +49,13 @@ offsets: all
 tester-view: all layout
 	$(PYTHON) tools/record_runs.py tester-view 5
 
-# controller against an ideal charge-conservation DAC, every code and every test level
-logic: build/sar_ctrl_tb.vvp
-	vvp -n $< | tee build/logic.log
-	grep -q '^logic_failures = 0$$' build/logic.log
-
-build/sar_ctrl_tb.vvp: rtl/sar_ctrl.sv tests/logic/sar_ctrl_tb.sv
+# the controller's bench around the model's levels and its reset test; both figures must be 0
+logic:
 	mkdir -p build
-	iverilog -g2012 -o $@ $^
+	sh tests/logic/run_logic.sh > build/logic.log || { cat build/logic.log; exit 1; }
+	cat build/logic.log
+	grep -q '^failures = 0$$' build/logic.log
+	grep -q '^unknown_outputs = 0$$' build/logic.log
 
 signoff: all layout
 	for config in signoff/*.toml; do \

@@ -23,9 +23,11 @@ the test or run that covers each case, and says plainly where that test is not b
      - serious
      - The averaging scheme's Table I allocation 2, 2, 4, 4, 6, 10, 14 with all 28 units of a
        side making the first level.
-     - tests/logic/sar_ctrl_tb.sv walks all 256 codes and all 256 test levels with an ideal
-       DAC and checks the unit count at every decision (``make logic``). The model's own walk
-       and the planted 8, 8 fault are not built yet (signoff/pending).
+     - tests/logic/sar_ctrl_model_tb.sv walks all 256 codes and all 256 test levels with its
+       own charge DAC and checks the units on Vx and the level at every decision against the
+       model's levels (logic_bench). The planted fault tests/faults/controller_allocation.patch
+       restores 8, 8 for bits 5 and 4 and must fail logic_bench. The model's own walk is not
+       built yet (signoff/pending).
    * - 2
      - The printed level equation of the reference does not conserve charge. One share at
        Cp = Cu differs by a factor of 2 on one Cp term.
@@ -122,8 +124,8 @@ the test or run that covers each case, and says plainly where that test is not b
      - serious
      - Units kept on Vx and units taken from storage are picked evenly from both sides of the
        last share, the odd one from the stored side, from a bit per unit.
-     - tests/logic/sar_ctrl_tb.sv checks every pick on all 256 codes and all 256 test levels
-       (``make logic``), conversion_corners.
+     - tests/logic/sar_ctrl_model_tb.sv checks every pick on all 256 codes and all 256 test
+       levels (logic_bench), conversion_corners.
    * - 15
      - The first level had one cycle with the short, 4.19 LSB off at ss_cold.
      - serious
