@@ -74,9 +74,15 @@ module sar_ctrl #(
   // so a set picked evenly from both sides carries the right total. The odd unit comes from
   // the stored side.
   function automatic logic [UNITS-1:0] balanced_units(input logic [UNITS-1:0] candidates, input int count);
+    logic [UNITS-1:0] stored_side, vx_side;
     int stored_count, vx_count, stored_wanted, vx_wanted;
-    stored_count = $countones(candidates & from_stored_side);
-    vx_count = $countones(candidates & ~from_stored_side);
+
+    // Icarus 13 counts stale bits when $countones takes an expression whose width is not a
+    // multiple of 32, so both sides are held in variables before they are counted.
+    stored_side = candidates & from_stored_side;
+    vx_side = candidates & ~from_stored_side;
+    stored_count = $countones(stored_side);
+    vx_count = $countones(vx_side);
     stored_wanted = (count + 1) / 2;
     vx_wanted = count / 2;
     if (stored_wanted > stored_count) begin
@@ -87,8 +93,7 @@ module sar_ctrl #(
       stored_wanted += vx_wanted - vx_count;
       vx_wanted = vx_count;
     end
-    balanced_units = first_units(candidates & from_stored_side, stored_wanted)
-                   | first_units(candidates & ~from_stored_side, vx_wanted);
+    balanced_units = first_units(stored_side, stored_wanted) | first_units(vx_side, vx_wanted);
   endfunction
 
   function automatic logic [UNITS-1:0] storing(input logic [8:0] level);

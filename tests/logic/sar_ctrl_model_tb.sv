@@ -35,6 +35,14 @@ module sar_ctrl_model_tb;
   bit model_read [ENTRIES], model_reached [ENTRIES];
   real cp_cu;
 
+  // Icarus 13 miscounts $countones of an expression, so every count here is a plain loop
+  function automatic int units_in(input logic [UNITS-1:0] mask);
+    int count;
+    count = 0;
+    for (int i = 0; i < UNITS; i++) count += mask[i] === 1'b1;
+    return count;
+  endfunction
+
   function automatic int entry(input int mode, input int level_code, input int step);
     return (mode * 256 + level_code) * STEPS + step;
   endfunction
@@ -56,7 +64,7 @@ module sar_ctrl_model_tb;
       if (line.substr(0, 0) == "#") continue;
       fields = $sscanf(line, "%d %d %d %h %d %f %f %s", mode, level_code, step, mask, units, ideal, with_cp, rest);
       if (fields != 7 || mode < 0 || mode > 1 || level_code < 0 || level_code > 255 || step < 0
-          || step >= STEPS || $isunknown(mask) || (mask >> UNITS) != 0 || units != $countones(mask)
+          || step >= STEPS || $isunknown(mask) || (mask >> UNITS) != 0 || units != units_in(mask[UNITS-1:0])
           || model_read[entry(mode, level_code, step)]) begin
         unread++;
         $display("cannot read line %0d of %s: %s", line_number, path, line);
@@ -93,12 +101,11 @@ module sar_ctrl_model_tb;
 
   task automatic check_pick(input string what, input logic [UNITS-1:0] picked, input logic [UNITS-1:0] candidates);
     int expected;
-    expected = even_pick($countones(picked), $countones(candidates & stored_side),
-                         $countones(candidates & ~stored_side));
+    expected = even_pick(units_in(picked), units_in(candidates & stored_side), units_in(candidates & ~stored_side));
     balance_checks++;
-    if ($countones(picked & stored_side) != expected || (picked & ~candidates) != '0)
+    if (units_in(picked & stored_side) != expected || (picked & ~candidates) != '0)
       fail($sformatf("%s takes %0d of %0d units from the stored side, %0d expected", what,
-                     $countones(picked & stored_side), $countones(picked), expected));
+                     units_in(picked & stored_side), units_in(picked), expected));
   endtask
 
   // every unit kept on Vx and every unit taken from storage is picked evenly
@@ -139,7 +146,7 @@ module sar_ctrl_model_tb;
     end
 
     // charge on Vx, with the N side's mirrored charge when the short joins the two
-    on_vx = $countones(sh);
+    on_vx = units_in(sh);
     charge_ideal = 0.0;
     charge_cp = 0.0;
     for (int i = 0; i < UNITS; i++)
@@ -241,9 +248,9 @@ module sar_ctrl_model_tb;
     // hold join groups of 14, 4, 4, 2, 2 and 2 units
     hold_units = 14 * join_group[0] + 4 * join_group[1] + 4 * join_group[2]
                + 2 * (join_group[3] + join_group[4] + join_group[5]);
-    if (hold_units != $countones(sh))
+    if (hold_units != units_in(sh))
       fail($sformatf("%s, d%0d: %0d hold units joined against %0d units on Vx", frame_name(), 7 - decision_step,
-                     hold_units, $countones(sh)));
+                     hold_units, units_in(sh)));
 
     // ideal comparator on the Cp = 0 level; the output latch changes on the rising edge
     decision = frame_input > vx_ideal;

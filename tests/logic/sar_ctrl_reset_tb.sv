@@ -40,7 +40,7 @@ module sar_ctrl_reset_tb;
 
   // output bits seen unknown at least once since the first reset
   logic [OUTPUT_BITS-1:0] unknown = '0;
-  int checks = 0;
+  int unknown_count, checks = 0;
   bit checking = 1'b0;
 
   task automatic check(input string when);
@@ -146,7 +146,9 @@ module sar_ctrl_reset_tb;
     cycles(50);
 
     $display("outputs checked at %0d instants", checks);
-    $display("unknown_outputs = %0d", $countones(unknown));
+    unknown_count = 0;
+    for (int i = 0; i < OUTPUT_BITS; i++) unknown_count += unknown[i];
+    $display("unknown_outputs = %0d", unknown_count);
     if (checks == 0) $fatal(1, "no output was checked");
     $finish;
   end
