@@ -9,7 +9,7 @@ mkdir -p "$build"
 # model levels, and the Cp/Cu they were made with
 parameters=model/parameters.toml
 python3 -m model.export_levels --parameters "$parameters" "$build/levels.txt"
-cp_cu=$(python3 -c 'import sys; from model.parameters import load; print(repr(load(sys.argv[1]).cp_cu))' "$parameters")
+cp_cu=$(python3 -c 'import sys; from model.parameters import load; print(repr(float(load(sys.argv[1]).cp_cu)))' "$parameters")
 
 iverilog -g2012 -o "$build/sar_ctrl_model_tb.vvp" rtl/sar_ctrl.sv tests/logic/sar_ctrl_model_tb.sv
 iverilog -g2012 -o "$build/sar_ctrl_reset_tb.vvp" rtl/sar_ctrl.sv tests/logic/sar_ctrl_reset_tb.sv
