@@ -23,10 +23,12 @@ the test or run that covers each case, and says plainly where that test is not b
      - serious
      - The averaging scheme's Table I allocation 2, 2, 4, 4, 6, 10, 14 with all 28 units of a
        side making the first level.
-     - tests/logic/sar_ctrl_tb.sv walks all 256 codes and all 256 test levels with an ideal
-       DAC and checks the unit count at every decision (``make logic``). The model follows the
-       controller's unit picks, and tests/model/test_levels.py finds every conversion level and
-       every test level exact at Cp = 0. The planted 8, 8 fault is not built yet (signoff/pending).
+     - tests/logic/sar_ctrl_model_tb.sv walks all 256 codes and all 256 test levels with its
+       own charge DAC and checks the units on Vx and the level at every decision against the
+       model's levels (logic_bench). The model follows the controller's unit picks, and
+       tests/model/test_levels.py finds every conversion level and every test level exact at
+       Cp = 0. The planted fault tests/faults/controller_allocation.patch restores 8, 8 for
+       bits 5 and 4 and must fail logic_bench.
    * - 2
      - The printed level equation of the reference does not conserve charge. One share at
        Cp = Cu differs by a factor of 2 on one Cp term.
@@ -127,8 +129,8 @@ the test or run that covers each case, and says plainly where that test is not b
      - serious
      - Units kept on Vx and units taken from storage are picked evenly from both sides of the
        last share, the odd one from the stored side, from a bit per unit.
-     - tests/logic/sar_ctrl_tb.sv checks every pick on all 256 codes and all 256 test levels
-       (``make logic``), conversion_corners.
+     - tests/logic/sar_ctrl_model_tb.sv checks every pick on all 256 codes and all 256 test
+       levels (logic_bench), conversion_corners.
    * - 15
      - The first level had one cycle with the short, 4.19 LSB off at ss_cold.
      - serious

@@ -74,9 +74,15 @@ module sar_ctrl #(
   // so a set picked evenly from both sides carries the right total. The odd unit comes from
   // the stored side.
   function automatic logic [UNITS-1:0] balanced_units(input logic [UNITS-1:0] candidates, input int count);
+    logic [UNITS-1:0] stored_side, vx_side;
     int stored_count, vx_count, stored_wanted, vx_wanted;
-    stored_count = $countones(candidates & from_stored_side);
-    vx_count = $countones(candidates & ~from_stored_side);
+
+    // Icarus 13 counts stale bits when $countones takes an expression whose width is not a
+    // multiple of 32, so both sides are held in variables before they are counted.
+    stored_side = candidates & from_stored_side;
+    vx_side = candidates & ~from_stored_side;
+    stored_count = $countones(stored_side);
+    vx_count = $countones(vx_side);
     stored_wanted = (count + 1) / 2;
     vx_wanted = count / 2;
     if (stored_wanted > stored_count) begin
@@ -87,8 +93,7 @@ module sar_ctrl #(
       stored_wanted += vx_wanted - vx_count;
       vx_wanted = vx_count;
     end
-    balanced_units = first_units(candidates & from_stored_side, stored_wanted)
-                   | first_units(candidates & ~from_stored_side, vx_wanted);
+    balanced_units = first_units(stored_side, stored_wanted) | first_units(vx_side, vx_wanted);
   endfunction
 
   function automatic logic [UNITS-1:0] storing(input logic [8:0] level);
@@ -171,8 +176,9 @@ module sar_ctrl #(
       done <= 1'b0;
       comp_en <= deciding(next_cycle + 4'd1);
 
-      // decisions narrow the range
-      if (deciding(next_cycle)) begin
+      // Decisions narrow the range. DEC is read only where comp_en shows that the comparator
+      // fired, because the first edge after reset is a cycle 13 with no decision behind it.
+      if (deciding(next_cycle) && comp_en) begin
         dec_out <= dec;
         decisions <= {decisions[6:0], dec};
         if (next_cycle != 4'd13) begin
@@ -280,8 +286,9 @@ module sar_ctrl #(
           default: ;
         endcase
 
-      // hold units leave in step with the shares
-      if (building)
+      // Hold units leave in step with the shares. Code 0 in test mode keeps all 28 units on Vx,
+      // so every hold unit stays joined.
+      if (building && !(test_mode && forced == 8'd0))
         case (next_cycle)
           4'd5:  join_group[0] <= 1'b0;
           4'd7:  join_group[1] <= 1'b0;
