@@ -40,7 +40,9 @@ def first_frame(reset_release):
 
 FIRST_FRAME = first_frame(RESET_RELEASE)
 # the model's level decks: one forced code a deck, so that the model bench runs them side by side
-MODEL_RESET_RELEASE = 610  # ns: the comparator is only a load in test mode, so its bias may still settle
+# ns: the comparator's bias is still settling at d7 at ss_cold, which moved the code-255 level by
+# under 0.01 mV at tt against a reset of 2 us
+MODEL_RESET_RELEASE = 297.5
 
 
 def levels(code, mode):
@@ -64,8 +66,9 @@ def pwl(values):
 
 
 def deck(title, frames, stimulus, core, saved, measures, report, includes=("spice/sar_adc.spice", "benches/controller.spice"),
-         reset_release=RESET_RELEASE, models=True):
-    end = first_frame(reset_release) + frames * FRAME + 2 * PERIOD
+         reset_release=RESET_RELEASE, models=True, end=None, max_step=None):
+    if end is None:
+        end = first_frame(reset_release) + frames * FRAME + 2 * PERIOD
     models_line = (".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" if models
                    else "* models and cells come from the sign-off header and netlist, which model/bench.py includes")
     lines = [title,
@@ -89,7 +92,7 @@ def deck(title, frames, stimulus, core, saved, measures, report, includes=("spic
              ".option method=gear klu",
              "", ".control",
              "* The transient runs here and not from a .tran card, which batch mode would run a second time.",
-             f"tran 1n {end + 10}n", *measures, *report, ".endc", ".end"]
+             f"tran 1n {end + 10}n" + (f" 0 {max_step}n" if max_step else ""), *measures, *report, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -274,8 +277,11 @@ def model_level(code):
     measures = [f"meas tran vxp_read find v(vxp) at={read}n", f"meas tran vxn_read find v(vxn) at={read}n"]
     report = ["let level_v = vxp_read - vxn_read", 'echo "level_v = $&level_v"']
     saved = ["v(vxp)", "v(vxn)"]
+    # The run stops right after the read, and steps of up to 4 ns between edges cut its time by a
+    # sixth with the level unchanged to 0.01 mV.
     return deck(f"SAR ADC test-mode level of code {code} on transistors, for the behavioural model", 1, stimulus, core,
-                saved, measures, report, ("$ROOT/benches/controller.spice",), MODEL_RESET_RELEASE, models=False)
+                saved, measures, report, ("$ROOT/benches/controller.spice",), MODEL_RESET_RELEASE, models=False,
+                end=read, max_step=4)
 
 
 def tester_view(code):
