@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VVP := build/sar_ctrl.vvp
 
-.PHONY: all netlists generated rtl tables logic count model layout crossings offsets tester-view test signoff clean
+.PHONY: all netlists generated rtl tables logic count model layout crossings offsets tester-view model-record test signoff clean
 
 all: netlists rtl
 
@@ -48,6 +48,12 @@ offsets: all
 # the test mode as a tester sees it: each forced code's transition from the last decision, at tt
 tester-view: all layout
 	$(PYTHON) tools/record_runs.py tester-view 5
+
+# the model bench at every corner, its parameters at tt for the model's own uses, and the
+# datasheet's curves drawn from them
+model-record: all layout
+	$(PYTHON) tools/record_runs.py model 3
+	$(PYTHON) tools/plot_datasheet.py
 
 # the controller's bench around the model's levels and its reset test; both figures must be 0
 logic:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Run the crossings, the offset seeds or the tester's view outside CI and write their record,
-doc/crossings.rst, doc/offsets.rst or doc/tester_view.rst, from the values.csv that each signoff
-run leaves."""
+"""Run the crossings, the offset seeds, the tester's view or the model bench outside CI and write
+their record, doc/crossings.rst, doc/offsets.rst, doc/tester_view.rst or doc/model.rst, from the
+values.csv and the figures that each signoff run leaves."""
 
 import csv
 import re
@@ -29,6 +29,9 @@ CROSSINGS = [("ss, 1.62 V, 105 C", "signoff", ["--corner", "ss_cold", "--at", "t
 OFFSET_CORNERS = ["ss_cold", "ff_hot"]
 
 TESTER_CODES = [0, 31, 32, 191, 192]
+
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
+LEVEL_CODES = [0, 64, 128, 192, 255]
 
 
 def run(name, arguments):
@@ -131,10 +134,49 @@ def tester_view(workers):
                ["Code", "Transition against the level", "Status from signoff", "Netlist", "Run"], rows)
 
 
+def printed(name):
+    """Every figure that a bench printed, from signoff's summary line in the run's log."""
+    log = (OUT / f"{name}.log").read_text()
+    line = re.search(r"^\S+ \S+: (.*)$", log, re.M)
+    if not line:
+        sys.exit(f"no figures in build/records/{name}.log")
+    return dict(item.split("=", 1) for item in line[1].split(", "))
+
+
+def model(workers):
+    """The model bench at every corner. The tt run's parameters become model/parameters.toml, and
+    the transistor and model test-mode levels go to doc/model_levels.csv for the datasheet."""
+    jobs = [(f"model_{corner}", ["signoff/sar_adc.toml", "model", "--corner", corner]) for corner in MODEL_CORNERS]
+    rows, levels = [], ["corner,code,transistor_v,model_v"]
+    for corner, (command, values, _) in zip(MODEL_CORNERS, run_all(jobs, workers)):
+        for value in values:
+            rows.append([corner, value["row"], figure(value), "model, parameters from the netlists in its"
+                         " parameter file", shown(command)])
+        figures = printed(f"model_{corner}")
+        for code in LEVEL_CODES:
+            transistor = float(figures[f"transistor_level_{code}_v"])
+            difference = float(figures[f"level_difference_{code}_lsb"])
+            levels.append(f"{corner},{code},{transistor:.6f},{transistor + difference * 3.0 / 256:.6f}")
+        if corner == "tt":
+            written = OUT / f"model_{corner}" / "spec" / "model" / corner / "parameters.toml"
+            text = written.read_text().replace("# Written by model/bench.py from block simulations at this corner",
+                                               "# Written by model/bench.py from block simulations at tt and copied here by"
+                                               " make model-record")
+            (ROOT / "model" / "parameters.toml").write_text(text)
+    (ROOT / "doc" / "model_levels.csv").write_text("\n".join(levels) + "\n")
+    write_page("model.rst", "Behavioural model at the corners",
+               ["The model bench was run at each corner by ``make model-record`` (tools/record_runs.py), which",
+                "writes this file, doc/model_levels.csv (the transistor and model test-mode levels) and",
+                "model/parameters.toml (the tt run's parameters) from its runs. Every figure comes from the",
+                "model, with Cp/Cu and each unit from the extracted array with schematic switches, and the",
+                "comparator's noise and offsets from its schematic."],
+               ["Corner", "Row", "Figure", "Source", "Run"], rows)
+
+
 if __name__ == "__main__":
-    modes = {"crossings": crossings, "offsets": offsets, "tester-view": tester_view}
+    modes = {"crossings": crossings, "offsets": offsets, "tester-view": tester_view, "model": model}
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in modes:
-        sys.exit("usage: record_runs.py crossings|offsets|tester-view [workers]")
+        sys.exit("usage: record_runs.py crossings|offsets|tester-view|model [workers]")
     OUT.mkdir(parents=True, exist_ok=True)
     count = int(sys.argv[2]) if len(sys.argv) == 3 else 4
     modes[sys.argv[1]](count)
