@@ -1,0 +1,77 @@
+Behavioural model at the corners
+================================
+
+The model bench was run at each corner by ``make model-record`` (tools/record_runs.py), which
+writes this file, doc/model_levels.csv (the transistor and model test-mode levels) and
+model/parameters.toml (the tt run's parameters) from its runs. Every figure comes from the
+model, with Cp/Cu and each unit from the extracted array with schematic switches, and the
+comparator's noise and offsets from its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row
+     - Figure
+     - Source
+     - Run
+   * - tt
+     - dnl
+     - 0.1619 LSB
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner tt``
+   * - tt
+     - inl
+     - 0.5665 LSB
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner tt``
+   * - tt
+     - model_agreement
+     - 0.1192 LSB
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner tt``
+   * - tt
+     - enob
+     - 7.675 bit
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner tt``
+   * - ss_cold
+     - dnl
+     - 0.1502 LSB
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
+   * - ss_cold
+     - inl
+     - 0.5576 LSB
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
+   * - ss_cold
+     - model_agreement
+     - 0.0656 LSB
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
+   * - ss_cold
+     - enob
+     - 7.702 bit
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
+   * - ff_hot
+     - dnl
+     - 0.1757 LSB
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
+   * - ff_hot
+     - inl
+     - 0.6035 LSB
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
+   * - ff_hot
+     - model_agreement
+     - 0.1963 LSB
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
+   * - ff_hot
+     - enob
+     - 7.631 bit
+     - model, parameters from the netlists in its parameter file
+     - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
