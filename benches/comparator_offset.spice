@@ -84,7 +84,9 @@ xll outpl outnl qlow qnlow vdd vss output_latch
 
 .control
 * twelve 62.5 ns cycles; tran runs here because batch mode would repeat a .tran card
-tran 20p 750n
+* Steps of up to 0.1 ns took a quarter of the time of 20 ps ones, and the 30-seed sigma at tt
+* moved from 3.90 to 3.91 mV.
+tran 0.1n 750n
 meas tran dmid_end find v(dmid) at=749n
 meas tran dhigh_end find v(dhigh) at=749n
 meas tran dlow_end find v(dlow) at=749n

@@ -14,21 +14,21 @@ ff_hot by ``make offsets`` (tools/record_runs.py), which writes this file from i
      - Run
    * - ss_cold
      - comparator_offset
-     - 3.98 mV
+     - 3.995 mV
      - schematic
      - ``signoff sim signoff/sar_adc.toml comparator_offset --corner ss_cold --samples 30``
    * - ss_cold
      - comparator_offset_stretch
-     - 3.98 mV
+     - 3.995 mV
      - schematic
      - ``signoff sim signoff/sar_adc.toml comparator_offset --corner ss_cold --samples 30``
    * - ff_hot
      - comparator_offset
-     - 3.982 mV
+     - 3.989 mV
      - schematic
      - ``signoff sim signoff/sar_adc.toml comparator_offset --corner ff_hot --samples 30``
    * - ff_hot
      - comparator_offset_stretch
-     - 3.982 mV
+     - 3.989 mV
      - schematic
      - ``signoff sim signoff/sar_adc.toml comparator_offset --corner ff_hot --samples 30``
