@@ -224,3 +224,40 @@ the test or run that covers each case, and says plainly where that test is not b
      - The nfet of vx_short drawn at 0.35 um like its pfet, 0.33 nA at ff_hot.
      - hold_short_leakage (benches/hold_sampling.spice) at every corner, share_first_level for the
        same cell on Vx.
+
+Findings still open
+-------------------
+
+Every fix above is in the design, but the rows that judge nine of the findings still miss at one
+corner or more, or at a crossing. Each stands in signoff/pending with its best figure, and
+doc/attempts.rst records what was tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - #
+     - What still misses
+     - Pending row
+   * - 3, 20
+     - dac_levels at tt (0.59 LSB) and ff_hot (0.78 LSB); cp_ratio meets 0.1 at the corners but
+       not the plan's 0.07, and reaches 0.107 at ss with low capacitors
+     - sar_adc:spec:dac_levels, crossing_cp_ratio
+   * - 5
+     - comparator_threshold at ff_hot (0.151 LSB), and the tester's view of the test mode
+     - sar_adc:spec:comparator_threshold, tester_view
+   * - 13, 18
+     - share_trial_levels at every corner (0.27 to 0.38 LSB)
+     - sar_adc:spec:share_trial_levels
+   * - 15
+     - share_first_level at every corner (0.05 to 0.09 LSB)
+     - sar_adc:spec:share_first_level
+   * - 23
+     - hold_error at every corner (0.86 to 1.15 LSB)
+     - sar_adc:spec:hold_error
+   * - 24
+     - sampler_stress at ff_hot (2.08 V)
+     - sar_adc:spec:sampler_stress
+   * - 27
+     - hold_short_leakage at ss, 1.62 V, 105 C (3.47 nA)
+     - crossing_hold_short_leakage
