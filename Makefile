@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VVP := build/sar_ctrl.vvp
 
-.PHONY: all netlists generated rtl tables logic count layout crossings offsets tester-view test signoff clean
+.PHONY: all netlists generated rtl tables logic count layout crossings offsets tester-view flow test signoff clean
 
 all: netlists rtl
 
@@ -57,6 +57,10 @@ logic: build/sar_ctrl_tb.vvp
 build/sar_ctrl_tb.vvp: rtl/sar_ctrl.sv tests/logic/sar_ctrl_tb.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# the controller through the stock OpenROAD flow, then its timing and power; about half an hour
+flow:
+	sh flow/run_flow.sh
 
 signoff: all layout
 	for config in signoff/*.toml; do \

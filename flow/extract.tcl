@@ -1,0 +1,5 @@
+# parasitics of the routed block with one of sky130A's rule sets
+read_db $::env(ROUTED_ODB)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+write_spef $::env(SPEF_FILE)

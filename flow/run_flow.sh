@@ -1,0 +1,107 @@
+#!/bin/sh
+# sar_ctrl through the stock ORFS flow, then sign-off timing and power of the routed block
+set -eu
+
+: "${FLOW_HOME:?set FLOW_HOME to the flow folder of OpenROAD-flow-scripts}"
+: "${PDK_ROOT:?set PDK_ROOT to the folder that holds sky130A}"
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+here=$root/flow
+work=$root/build/flow
+results=$work/results/sky130hd/sar_ctrl/base
+signoff=$work/signoff
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+rules=$PDK_ROOT/sky130A/libs.tech/openlane
+
+export CONTROLLER_SDC=$here/constraint.sdc
+export ROUTED_ODB=$results/6_final.odb
+export ROUTED_NETLIST=$results/6_final.v
+# The flow's Python helpers would otherwise leave bytecode in FLOW_HOME.
+export PYTHONDONTWRITEBYTECODE=1
+
+fail() {
+  echo "run_flow: $*" >&2
+  exit 1
+}
+
+# a number printed as "name = value" in a log
+figure() {
+  value=$(sed -n "s/^$1 = //p" "$2" | tail -n 1)
+  echo "$value" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$' || fail "no $1 in $2"
+  echo "$value"
+}
+
+# stock flow
+rm -rf "$work"
+mkdir -p "$work" "$signoff"
+touch "$work/started"
+start=$(date +%s)
+(cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=2) \
+  > "$work/flow.log" 2>&1 || fail "the flow failed, see $work/flow.log"
+flow_seconds=$(($(date +%s) - start))
+for file in "$ROUTED_ODB" "$ROUTED_NETLIST"; do
+  test -f "$file" || fail "the flow left no $file"
+done
+if find "$FLOW_HOME" -newer "$work/started" -print | grep -q .; then
+  fail "the flow wrote into $FLOW_HOME"
+fi
+
+# parasitics: max RC for slow, min for fast, nominal for power
+for corner in max min nom; do
+  RCX_RULES=$rules/rules.openrcx.sky130A.$corner.calibre SPEF_FILE=$signoff/$corner.spef \
+    openroad -threads 1 -no_splash -exit "$here/extract.tcl" > "$signoff/extract_$corner.log" 2>&1 \
+    || fail "extraction failed, see $signoff/extract_$corner.log"
+  test -s "$signoff/$corner.spef" || fail "no $signoff/$corner.spef"
+done
+
+# timing, one corner a session
+time_corner() {
+  TIMING_LIB=$cells/lib/sky130_fd_sc_hd__$2.lib SPEF_FILE=$signoff/$3.spef TIMING_REPORT=$signoff/timing_$1.rpt \
+    sta -no_splash -exit "$here/timing.tcl" > "$signoff/timing_$1.log" 2>&1 \
+    || fail "timing at $1 failed, see $signoff/timing_$1.log"
+}
+time_corner slow ss_n40C_1v60 max
+time_corner fast ff_n40C_1v95 min
+
+# activity from the routed netlist, then power at typical
+mkdir -p "$signoff/activity"
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$signoff/activity/tb.vvp" \
+  "$cells/verilog/primitives.v" "$cells/verilog/sky130_fd_sc_hd.v" "$ROUTED_NETLIST" "$here/activity_tb.sv" \
+  > "$signoff/activity/compile.log" 2>&1 || fail "the gate-level testbench did not compile, see $signoff/activity/compile.log"
+(cd "$signoff/activity" && vvp -n tb.vvp) > "$signoff/activity/run.log" 2>&1 \
+  || fail "the gate-level simulation failed, see $signoff/activity/run.log"
+frames=$(figure frames "$signoff/activity/run.log")
+code_failures=$(figure code_failures "$signoff/activity/run.log")
+test "$code_failures" = 0 || fail "the routed netlist converted $code_failures codes wrongly, see $signoff/activity/run.log"
+POWER_LIB=$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib SPEF_FILE=$signoff/nom.spef \
+  ACTIVITY_VCD=$signoff/activity/activity.vcd POWER_REPORT=$signoff/power.rpt \
+  sta -no_splash -exit "$here/power.tcl" > "$signoff/power.log" 2>&1 || fail "power failed, see $signoff/power.log"
+power_watts=$(awk '$1 == "Total" && NF == 6 { print $5 }' "$signoff/power.rpt")
+echo "$power_watts" | grep -Eq '^[0-9.]+(e[-+][0-9]+)?$' || fail "no total in $signoff/power.rpt"
+
+# cells, area and route violations
+# check_drc writes one "violation type" line for each marker.
+DRC_REPORT=$signoff/drc.rpt openroad -threads 1 -no_splash -exit "$here/layout.tcl" > "$signoff/layout.log" 2>&1 \
+  || fail "the layout checks failed, see $signoff/layout.log"
+test -f "$signoff/drc.rpt" || fail "check_drc left no $signoff/drc.rpt"
+cell_count=$(figure cells "$signoff/layout.log")
+cell_area=$(figure cell_area_um2 "$signoff/layout.log")
+core_area=$(figure core_area_um2 "$signoff/layout.log")
+antenna_nets=$(figure antenna_nets "$signoff/layout.log")
+drc_markers=$(grep -c 'violation type' "$signoff/drc.rpt" || true)
+
+setup_slow=$(figure setup_slack "$signoff/timing_slow.log")
+hold_slow=$(figure hold_slack "$signoff/timing_slow.log")
+setup_fast=$(figure setup_slack "$signoff/timing_fast.log")
+hold_fast=$(figure hold_slack "$signoff/timing_fast.log")
+power=$(awk -v watts="$power_watts" 'BEGIN { printf "%.3f", watts * 1e6 }')
+
+echo "note: the flow took $flow_seconds s on 2 cores; $cell_count cells, $cell_area um2 in a $core_area um2 core"
+echo "note: route_violations counts $drc_markers DRC markers of the router's check_drc and $antenna_nets nets of check_antennas, both on the final layout"
+echo "note: power at tt with activity from $frames conversions of the routed netlist in Icarus, every code checked"
+echo "route_violations = $((drc_markers + antenna_nets))"
+echo "setup_slack_slow_ns = $setup_slow"
+echo "hold_slack_slow_ns = $hold_slow"
+echo "setup_slack_fast_ns = $setup_fast"
+echo "hold_slack_fast_ns = $hold_fast"
+echo "logic_power_uw = $power"
