@@ -1,10 +1,9 @@
-// Routed sar_ctrl over a dozen conversions at 16 MHz, for the switching activity of the power figure.
-// An ideal comparator answers each decision from the frame's input code, and every code read at
-// DONE is checked, so a netlist that does not convert stops the flow instead of giving a power.
+// Switching activity of the routed sar_ctrl over a dozen conversions at 16 MHz
 `timescale 1ns / 1ps
 
 module activity_tb;
   localparam real PERIOD = 62.5;
+  localparam int UNITS = 28;
   localparam int FRAMES = 12;
   // input codes, the first in the lowest byte
   localparam logic [8*FRAMES-1:0] CODES = {8'd170, 8'd85, 8'd255, 8'd0, 8'd252, 8'd213,
@@ -13,7 +12,7 @@ module activity_tb;
   logic clk = 1'b0, rst_n = 1'b0, test = 1'b0, dec = 1'b0;
   logic [7:0] force_code = '0;
   wire track, sample, hold_short, comp_en, vx_short, done, dec_out;
-  wire [27:0] up, dn, sh;
+  wire [UNITS-1:0] up, dn, sh;
   wire [5:0] join_group;
   wire [7:0] code;
 
@@ -21,37 +20,61 @@ module activity_tb;
 
   always #(PERIOD / 2) clk = !clk;
 
-  // comparator: fires on the rising edge while comp_en is high and decides 8 ns later
-  int frame = 0, position = 7;
-  always @(posedge clk)
-    if (comp_en && frame < FRAMES) begin
-      #8 dec = CODES[8 * frame + position];
-      if (position == 0) begin
-        position = 7;
-        frame++;
-      end else position--;
+  // P-side DAC in steps of VREF/256, charge conserved on Vx with no parasitic
+  real unit_level [UNITS];
+  real vx = 0.0;
+  always @(negedge clk) begin
+    real charge;
+    int on_vx;
+    #5;
+    charge = 0.0;
+    on_vx = 0;
+    for (int i = 0; i < UNITS; i++) begin
+      if (up[i]) unit_level[i] = 256.0;
+      if (dn[i]) unit_level[i] = 0.0;
+      if (sh[i]) begin
+        charge += unit_level[i];
+        on_vx++;
+      end
     end
+    if (on_vx > 0) begin
+      vx = charge / on_vx;
+      // the short to the mirrored N side leaves both at mid-scale
+      if (vx_short) vx = 128.0;
+      for (int i = 0; i < UNITS; i++) if (sh[i]) unit_level[i] = vx;
+    end
+  end
 
-  // every frame's code at DONE
-  int checked = 0, failures = 0;
+  // ideal comparator on the frame's input, taken from the middle of its code
+  int frame = 0;
+  real input_level;
+  always @(posedge clk) if (comp_en) #8 dec = input_level > vx;
+
+  // Every code is checked at DONE, so a netlist that does not convert stops the flow instead of
+  // giving a power.
+  int failures = 0;
   always @(posedge done) begin
     #1;
-    if (checked >= FRAMES || code !== CODES[8 * checked +: 8]) begin
+    if (frame >= FRAMES || code !== CODES[8 * frame +: 8]) begin
       failures++;
-      $display("code %0d read for input %0d in frame %0d", code, CODES[8 * checked +: 8], checked);
+      $display("code %0d read for input %0.1f in frame %0d", code, input_level, frame);
     end
-    checked++;
+    frame++;
+    input_level = CODES[8 * frame +: 8] + 0.5;
   end
 
   // The dump covers whole frames from the first d7, so reset is not in the average, and the
   // last DONE falls inside it.
   initial begin
+    for (int i = 0; i < UNITS; i++) unit_level[i] = 0.0;
+    input_level = CODES[7:0] + 0.5;
     #(5 * PERIOD) rst_n = 1'b1;
     @(posedge comp_en);
     $dumpfile("activity.vcd");
     $dumpvars(0, dut);
     #(FRAMES * 16 * PERIOD);
-    $display("frames = %0d", checked);
+    if (frame != FRAMES) failures++;
+    $display("frames = %0d", frame);
     $display("code_failures = %0d", failures);
     $finish;
   end

@@ -46,8 +46,8 @@ set_input_delay -clock clk -min 0 [get_ports {rst_n test force_code[*]}]
 # The benches move every control 0.25 ns after cclk falls, and each ns beyond that comes off a
 # share's settling, which has about 27 ns at ss_cold. The controls must settle within 3 ns of
 # the falling edge, which against the next falling edge is an output delay of the period less
-# 3 ns. A control that moves sooner than 0.25 ns races the comparator's reset as the benches
-# never saw, so that is the hold bound.
+# 3 ns. A control that moved sooner than 0.25 ns would race the comparator's reset harder than
+# the benches showed, so 0.25 ns is the hold bound.
 set controls [get_ports {track sample hold_short comp_en vx_short up[*] dn[*] sh[*] join_group[*]}]
 set_output_delay -clock clk -clock_fall -max [expr {$period - 3.0}] $controls
 set_output_delay -clock clk -clock_fall -min -0.25 $controls

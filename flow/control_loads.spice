@@ -9,8 +9,8 @@ Input capacitance of the analog drivers on the controller's outputs
 vdd vdd 0 {supply}
 
 * Each driven input rises at 10 ns and falls at 30 ns with the block's other inputs low. The
-* charge its source delivers over an edge, over the swing, is the load on the controller's
-* output, Miller charge included.
+* charge its source delivers over an edge, divided by the swing, is the load on the
+* controller's output, Miller charge included.
 
 * dac_driver
 xup up 0 0 up_gupb up_gdn up_nupb up_ndn up_gsh up_gshb vdd 0 dac_driver

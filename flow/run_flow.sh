@@ -16,8 +16,6 @@ rules=$PDK_ROOT/sky130A/libs.tech/openlane
 export CONTROLLER_SDC=$here/constraint.sdc
 export ROUTED_ODB=$results/6_final.odb
 export ROUTED_NETLIST=$results/6_final.v
-# The flow's Python helpers would otherwise leave bytecode in FLOW_HOME.
-export PYTHONDONTWRITEBYTECODE=1
 
 fail() {
   echo "run_flow: $*" >&2
@@ -98,7 +96,7 @@ power=$(awk -v watts="$power_watts" 'BEGIN { printf "%.3f", watts * 1e6 }')
 
 echo "note: the flow took $flow_seconds s on 2 cores; $cell_count cells, $cell_area um2 in a $core_area um2 core"
 echo "note: route_violations counts $drc_markers DRC markers of the router's check_drc and $antenna_nets nets of check_antennas, both on the final layout"
-echo "note: power at tt with activity from $frames conversions of the routed netlist in Icarus, every code checked"
+echo "note: power at tt with activity from $frames conversions of the routed netlist in Icarus against an ideal DAC, every code checked, gates without delay"
 echo "route_violations = $((drc_markers + antenna_nets))"
 echo "setup_slack_slow_ns = $setup_slow"
 echo "hold_slack_slow_ns = $hold_slow"
