@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VVP := build/sar_ctrl.vvp
 
-.PHONY: all netlists generated rtl tables logic count model layout crossings offsets tester-view model-record test signoff clean
+.PHONY: all netlists generated rtl tables logic count model layout crossings offsets tester-view model-record flow test signoff clean
 
 all: netlists rtl
 
@@ -68,6 +68,10 @@ model:
 	$(PYTHON) -m pytest -q tests/model
 	mkdir -p build
 	$(PYTHON) -m model.export_levels build/levels.txt
+
+# the controller through the stock OpenROAD flow, then its timing and power
+flow:
+	sh flow/run_flow.sh
 
 signoff: all layout
 	for config in signoff/*.toml; do \
