@@ -22,8 +22,9 @@ OFFSET_SEEDS = tuple(range(1, 13))
 MIM_SEED = 1
 MIM_SAMPLES = 64
 MIM_SIDE_UM = 15.3
-# at most this many ngspice runs at once, one thread each
-WORKERS = 5
+# At most this many ngspice runs at once, one thread each. A level deck takes about 0.9 GB, and
+# in CI the three corners run side by side with the converter decks.
+WORKERS = 3
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
