@@ -17,7 +17,7 @@ netlists:
 
 # the committed netlists and decks must be what their scripts write
 generated: netlists
-	git diff --exit-code --stat -- spice benches
+	git diff --exit-code --stat -- spice benches model/decks
 
 # the converter's MOSFETs, flattened from the top netlist
 count: netlists
