@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VVP := build/sar_ctrl.vvp
 
-.PHONY: all netlists generated rtl tables logic count model layout crossings offsets tester-view model-record flow test signoff clean
+.PHONY: all netlists generated rtl tables logic equivalence count model layout crossings offsets tester-view model-record flow test signoff clean
 
 all: netlists rtl
 
@@ -62,6 +62,15 @@ logic:
 	cat build/logic.log
 	grep -q '^failures = 0$$' build/logic.log
 	grep -q '^unknown_outputs = 0$$' build/logic.log
+
+# The restructured controller against its previous implementation, cycle for cycle. Not in
+# make test: it holds the controller to the earlier RTL, which a later change may leave on purpose.
+equivalence:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/equivalence.vvp tests/logic/sar_ctrl_equivalence_tb.sv \
+	  tests/cases/logic/sar_ctrl_reference.sv rtl/sar_ctrl.sv
+	vvp -n build/logic/equivalence.vvp | tee build/logic/equivalence.log
+	grep -q '^equivalence mismatches: 0$$' build/logic/equivalence.log
 
 # the behavioural model's tests, and the level at every decision for the controller's testbench
 model:

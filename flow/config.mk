@@ -26,3 +26,11 @@ export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
 export CONTROLLER_SDC = $(SDC_FILE)
 
 export CORE_UTILIZATION = 40
+
+# global routing with more of met1 held back (flow/fastroute.tcl)
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+
+# The switch controls leave straight from their registers, without the port buffers, which
+# would take 0.25 ns of their 3 ns at the slow corner. At 30% utilisation, on longer wires, the
+# controls missed by 0.05 ns without port buffers and by 0.16 ns with them.
+export DONT_BUFFER_PORTS = 1

@@ -1,10 +1,10 @@
-// SAR controller for the charge-sharing averaging DAC.
-// A frame is 16 clock cycles. Every register moves on the falling edge of a clock that the
-// macro delays by a few ns, so each decision is read and the DAC and hold switches change
-// after the comparator has reset. Each DAC unit carries the level it stores (in steps of
-// VREF/256 on the P side) and the side of the last share it joined from, and every share
-// joins half its units from Vx with half from units that store the chosen endpoint, picking
-// both halves evenly from the two sides of the last share.
+// SAR controller for the charge-sharing averaging DAC. A frame is 16 cycles of a clock that the
+// macro delays by a few ns, and every register moves on its falling edge, after the comparator
+// has reset. Every share joins half its units from Vx with half that store the chosen endpoint,
+// both picked evenly from the two sides of the last share, and each unit off Vx keeps only a tag
+// saying whether it stores the present low or high bound of the search, because the bounds only
+// tighten and a passed level is never a target again. Both picks are formed from the registers
+// in the cycle blocks_below, so the decision only selects one of them.
 
 `timescale 1ns / 1ps
 
@@ -45,9 +45,20 @@ module sar_ctrl #(
     else reset_sync <= {reset_sync[0], 1'b1};
   assign reset = !reset_sync[1];
 
+  // Registers that reset high are kept inverted. The library has no set flop on the falling
+  // edge, and a set flop on the inverted clock answers about 0.5 ns later at the slow corner,
+  // where the switch controls have only 3 ns.
+  logic [UNITS-1:0] dn_n;
+  logic             hold_open;
+  assign dn = ~dn_n;
+  assign hold_short = !hold_open;
+
   // unit state
-  logic [UNITS-1:0][8:0] stored;
-  logic [UNITS-1:0] at_vx;
+  // sh, up and dn (held as dn_n) are the switch registers. A unit on Vx stores the trial level.
+  // A unit off Vx may store the present low bound (at_low) or high bound (at_high); any other
+  // level it holds lies outside the bounds for good, so it is never picked again, and only up
+  // and dn still say whether it sits on a rail.
+  logic [UNITS-1:0] at_low, at_high;
   logic [UNITS-1:0] from_stored_side;
 
   // search state
@@ -55,53 +66,66 @@ module sar_ctrl #(
   logic [7:0] decisions;
   logic       test_mode;
   logic [7:0] forced;
-  logic       last_upper;
+  logic       held_upper;
   logic       converted;
 
-  // units taken by a share or a charge
-  function automatic logic [UNITS-1:0] first_units(input logic [UNITS-1:0] candidates, input int count);
-    int taken;
-    first_units = '0;
-    taken = 0;
-    for (int i = 0; i < UNITS; i++)
-      if (candidates[i] && taken < count) begin
-        first_units[i] = 1'b1;
-        taken++;
+  // prefix counts
+  // Entry i counts the set bits of mask below bit i, and entry UNITS counts them all, saturated
+  // at 7, the largest half-count. The units go in blocks of four: the blocks' counts run through
+  // the blocks in turn, and each unit adds the bits below it in its own block. The picks come
+  // from registers only and have a whole cycle, so this short chain costs no slack, and it takes
+  // far fewer gates and wires than a full prefix tree.
+  localparam int BLOCK = 4;
+  function automatic logic [UNITS:0][2:0] counts_below(input logic [UNITS-1:0] mask);
+    logic [UNITS:0][2:0] below;
+    logic [2:0] blocks_below, in_block;
+    logic [3:0] sum;
+    blocks_below = 3'd0;
+    for (int i = 0; i < UNITS; i += BLOCK) begin
+      in_block = 3'd0;
+      for (int j = 0; j < BLOCK && i + j < UNITS; j++) begin
+        sum = {1'b0, blocks_below} + {1'b0, in_block};
+        below[i+j] = sum[3] ? 3'd7 : sum[2:0];
+        in_block = in_block + {2'b00, mask[i+j]};
       end
+      sum = {1'b0, blocks_below} + {1'b0, in_block};
+      blocks_below = sum[3] ? 3'd7 : sum[2:0];
+    end
+    below[UNITS] = blocks_below;
+    return below;
   endfunction
 
   // Units that joined from one side of a share carry the same charge however far it settled,
   // so a set picked evenly from both sides carries the right total. The odd unit comes from
-  // the stored side.
-  function automatic logic [UNITS-1:0] balanced_units(input logic [UNITS-1:0] candidates, input int count);
+  // the stored side, and a side that runs short leaves the rest to the other.
+  function automatic logic [UNITS-1:0] balanced_units(input logic [UNITS-1:0] candidates, input logic [2:0] wanted);
     logic [UNITS-1:0] stored_side, vx_side;
-    int stored_count, vx_count, stored_wanted, vx_wanted;
+    logic [UNITS:0][2:0] stored_below, vx_below;
+    logic [3:0] stored_count, vx_count, stored_wanted, vx_wanted;
 
-    // Icarus 13 counts stale bits when $countones takes an expression whose width is not a
-    // multiple of 32, so both sides are held in variables before they are counted.
     stored_side = candidates & from_stored_side;
     vx_side = candidates & ~from_stored_side;
-    stored_count = $countones(stored_side);
-    vx_count = $countones(vx_side);
-    stored_wanted = (count + 1) / 2;
-    vx_wanted = count / 2;
+    stored_below = counts_below(stored_side);
+    vx_below = counts_below(vx_side);
+    stored_count = {1'b0, stored_below[UNITS]};
+    vx_count = {1'b0, vx_below[UNITS]};
+    stored_wanted = ({1'b0, wanted} + 4'd1) >> 1;
+    vx_wanted = {1'b0, wanted} >> 1;
     if (stored_wanted > stored_count) begin
-      vx_wanted += stored_wanted - stored_count;
+      vx_wanted = vx_wanted + stored_wanted - stored_count;
       stored_wanted = stored_count;
     end
     if (vx_wanted > vx_count) begin
-      stored_wanted += vx_wanted - vx_count;
+      stored_wanted = stored_wanted + vx_wanted - vx_count;
       vx_wanted = vx_count;
     end
-    balanced_units = first_units(stored_side, stored_wanted) | first_units(vx_side, vx_wanted);
+    for (int i = 0; i < UNITS; i++)
+      balanced_units[i] = stored_side[i] && stored_below[i] < stored_wanted
+                          || vx_side[i] && vx_below[i] < vx_wanted;
   endfunction
 
-  function automatic logic [UNITS-1:0] storing(input logic [8:0] level);
-    for (int i = 0; i < UNITS; i++) storing[i] = !at_vx[i] && stored[i] == level;
-  endfunction
-
-  // units on Vx for the trial of each bit
-  function automatic int share_units(input logic [3:0] at_cycle);
+  // units on Vx for the trial of each bit, and half of them
+  function automatic logic [3:0] share_units(input logic [3:0] at_cycle);
     case (at_cycle)
       4'd5:  share_units = 14;
       4'd7:  share_units = 10;
@@ -119,14 +143,39 @@ module sar_ctrl #(
     deciding = at_cycle == 4'd4 || at_cycle == 4'd6 || (at_cycle >= 4'd8 && at_cycle <= 4'd13);
   endfunction
 
-  logic [3:0] next_cycle;
-  logic       bit_taken;
-  logic [8:0] endpoint, held_endpoint;
-  logic       building;
+  logic [3:0] next_cycle, half;
+  logic       bit_taken, target_upper, building, code_zero, bounds_move, sharing, preset_upper;
+  logic       endpoint_low_rail, endpoint_high_rail;
+  logic [8:0] level;
   int         position;
   assign next_cycle = cycle + 4'd1;
+  assign half = share_units(next_cycle) >> 1;
 
-  // the decision that steers the search: the comparator, or the forced code in test mode
+  // test mode stops once the trial level is the forced code; code 0 has its own sequence
+  assign building = !(test_mode && {1'b0, forced} == trial);
+  assign code_zero = test_mode && forced == 8'd0;
+  assign sharing = share_units(next_cycle) != 0 && building;
+  assign preset_upper = test_mode ? forced[7] : decisions[6];
+
+  // candidate picks, from registers only
+  logic [UNITS-1:0] kept_on_vx, taken_low, taken_high, charged_first;
+  logic [8:0] level_low, level_high;
+  logic low_is_low_rail, low_is_high_rail, high_is_low_rail, high_is_high_rail;
+  assign kept_on_vx = balanced_units(sh, half[2:0]);
+  assign taken_low = balanced_units(at_low, half[2:0]);
+  assign taken_high = balanced_units(at_high, half[2:0]);
+  // At cycle 4 every unit is still on Vx, where all joined at cycle 14, so the first seven are
+  // units 0 to 6.
+  assign charged_first = {{(UNITS - 7){1'b0}}, 7'b1111111};
+  assign level_low = (trial + low) >> 1;
+  assign level_high = (trial + high) >> 1;
+  assign low_is_low_rail = low == RAIL_LOW;
+  assign low_is_high_rail = low == RAIL_HIGH;
+  assign high_is_low_rail = high == RAIL_LOW;
+  assign high_is_high_rail = high == RAIL_HIGH;
+
+  // The decision steers the search: the comparator, or the forced code in test mode. DEC
+  // arrives late in the cycle, so from here on it only selects between the candidates.
   always_comb begin
     case (next_cycle)
       4'd4: position = 7;
@@ -139,28 +188,141 @@ module sar_ctrl #(
       default: position = 0;
     endcase
     bit_taken = test_mode ? forced[position] : dec;
-    endpoint = bit_taken ? high : low;
+    endpoint_low_rail = bit_taken ? high_is_low_rail : low_is_low_rail;
+    endpoint_high_rail = bit_taken ? high_is_high_rail : low_is_high_rail;
+    target_upper = next_cycle == 4'd5 || next_cycle == 4'd7 ? held_upper : bit_taken;
+    level = target_upper ? level_high : level_low;
   end
 
-  // test mode stops once the trial level is the forced code
-  assign building = !(test_mode && {1'b0, forced} == trial);
+  // DEC is read only where comp_en shows that the comparator fired, because the first edge
+  // after reset is a cycle 13 with no decision behind it
+  assign bounds_move = deciding(next_cycle) && comp_en && next_cycle != 4'd13;
+
+  // unit state after the edge
+  logic [UNITS-1:0] next_sh, next_up, next_dn, next_at_low, next_at_high, next_from_stored_side;
+  always_comb begin
+    logic [UNITS-1:0] charged, from_store, picked, released, rail_units;
+
+    next_sh = sh;
+    next_up = up;
+    next_dn = dn;
+    next_at_low = at_low;
+    next_at_high = at_high;
+    next_from_stored_side = from_stored_side;
+
+    // the bound that moves takes the trial level, so units storing the old one drop out
+    if (bounds_move) begin
+      if (bit_taken) next_at_low = '0;
+      else next_at_high = '0;
+    end
+
+    case (next_cycle)
+      // last decision; preset each side to the rail nearest its last level
+      4'd13: begin
+        next_sh = '0;
+        next_up = {UNITS{preset_upper}};
+        next_dn = {UNITS{!preset_upper}};
+        next_at_low = '0;
+        next_at_high = '0;
+      end
+
+      // first level: every unit on Vx
+      4'd14: begin
+        next_sh = '1;
+        next_up = '0;
+        next_dn = '0;
+        next_at_low = '0;
+        next_at_high = '0;
+        next_from_stored_side = '0;
+      end
+
+      // d7: a quarter of the units go to the chosen rail, or all of them for code 0. The rail
+      // is the bound that stays.
+      4'd4:
+        if (building) begin
+          charged = code_zero ? sh : charged_first;
+          next_sh = sh & ~charged;
+          next_up = up | charged & {UNITS{endpoint_high_rail}};
+          next_dn = dn | charged & {UNITS{endpoint_low_rail}};
+          if (bit_taken) next_at_high = next_at_high | charged;
+          else next_at_low = next_at_low | charged;
+        end
+
+      // d6: a rail endpoint is charged on every free unit
+      4'd6:
+        if (building && (endpoint_low_rail || endpoint_high_rail)) begin
+          next_up = ~sh & {UNITS{endpoint_high_rail}};
+          next_dn = ~sh & {UNITS{endpoint_low_rail}};
+          next_at_low = bit_taken ? '0 : ~sh;
+          next_at_high = bit_taken ? ~sh : '0;
+        end
+
+      default: ;
+    endcase
+
+    // Shares take half the units from Vx and half storing the endpoint. The units left behind
+    // store the trial level blocks_below the share, which is now the bound opposite the target.
+    if (sharing) begin
+      from_store = target_upper ? taken_high : taken_low;
+      picked = kept_on_vx | from_store;
+      released = sh & ~picked;
+      next_sh = picked;
+      next_up = next_up & ~picked | released & {UNITS{trial == RAIL_HIGH}};
+      next_dn = next_dn & ~picked | released & {UNITS{trial == RAIL_LOW}};
+      next_at_low = next_at_low & ~picked | released & {UNITS{target_upper}};
+      next_at_high = next_at_high & ~picked | released & {UNITS{!target_upper}};
+      next_from_stored_side = from_stored_side & ~picked | from_store;
+
+      // code 0 in test mode: every unit, all on the ground rail
+      if (next_cycle == 4'd5 && code_zero) begin
+        next_sh = '1;
+        next_up = '0;
+        next_dn = '0;
+        next_at_low = '0;
+        next_at_high = '0;
+      end
+    end
+
+    // Code 0 in test mode: the units joined Vx at cycle 5 from the ground rail, but Vx's
+    // parasitic still held VREF/2, which leaves Vxp at VREF/2 Cp/(28 Cu + Cp), about 2.4 mV.
+    // One more turn on the rail (cycle 6) and on Vx (cycle 7) takes that down by 28 Cu/Cp again.
+    if (code_zero)
+      case (next_cycle)
+        4'd6: begin
+          rail_units = sh;
+          next_sh = '0;
+          next_up = next_up & ~rail_units | rail_units & {UNITS{trial == RAIL_HIGH}};
+          next_dn = next_dn & ~rail_units | rail_units & {UNITS{trial == RAIL_LOW}};
+        end
+        4'd7: begin
+          next_sh = '1;
+          next_up = '0;
+          next_dn = '0;
+          next_at_low = '0;
+          next_at_high = '0;
+        end
+        default: ;
+      endcase
+  end
 
   always_ff @(negedge clk or posedge reset) begin
     if (reset) begin
       // Samplers and hold units wait in hold with the hold short closed, so the bootstrap
       // capacitors charge, and the first edge after release starts a full track phase.
       cycle <= 4'd12;
-      for (int i = 0; i < UNITS; i++) stored[i] <= RAIL_LOW;
-      at_vx <= '0;
+      sh <= '0;
+      up <= '0;
+      dn_n <= '0;
+      at_low <= '0;
+      at_high <= '0;
       from_stored_side <= '0;
       low <= RAIL_LOW;
       high <= RAIL_HIGH;
       trial <= MID;
-      held_endpoint <= RAIL_LOW;
+      held_upper <= 1'b0;
       decisions <= '0;
       test_mode <= 1'b0;
       forced <= '0;
-      last_upper <= 1'b0;
       converted <= 1'b0;
       code <= '0;
       done <= 1'b0;
@@ -168,7 +330,7 @@ module sar_ctrl #(
       join_group <= '0;
       track <= 1'b0;
       sample <= 1'b0;
-      hold_short <= 1'b1;
+      hold_open <= 1'b0;
       comp_en <= 1'b0;
       vx_short <= 1'b0;
     end else begin
@@ -176,38 +338,37 @@ module sar_ctrl #(
       done <= 1'b0;
       comp_en <= deciding(next_cycle + 4'd1);
 
-      // Decisions narrow the range. DEC is read only where comp_en shows that the comparator
-      // fired, because the first edge after reset is a cycle 13 with no decision behind it.
+      sh <= next_sh;
+      up <= next_up;
+      dn_n <= ~next_dn;
+      at_low <= next_at_low;
+      at_high <= next_at_high;
+      from_stored_side <= next_from_stored_side;
+
+      // decisions narrow the range
       if (deciding(next_cycle) && comp_en) begin
         dec_out <= dec;
         decisions <= {decisions[6:0], dec};
-        if (next_cycle != 4'd13) begin
-          low <= bit_taken ? trial : low;
-          high <= bit_taken ? high : trial;
-          held_endpoint <= endpoint;
-        end
+      end
+      if (bounds_move) begin
+        low <= bit_taken ? trial : low;
+        high <= bit_taken ? high : trial;
+        held_upper <= bit_taken;
       end
 
       case (next_cycle)
-        // last decision; preset each side to the rail nearest its last level and track
+        // last decision; the samplers track
         4'd13: begin
-          last_upper <= test_mode ? forced[7] : decisions[6];
-          for (int i = 0; i < UNITS; i++)
-            stored[i] <= (test_mode ? forced[7] : decisions[6]) ? RAIL_HIGH : RAIL_LOW;
-          at_vx <= '0;
           join_group <= '0;
           track <= 1'b1;
           sample <= 1'b1;
-          hold_short <= 1'b1;
+          hold_open <= 1'b0;
         end
 
-        // result out; first level: every unit on Vx, Vxp shorted to Vxn
+        // result out; Vxp shorted to Vxn for the first level
         4'd14: begin
           code <= decisions;
           done <= converted;
-          for (int i = 0; i < UNITS; i++) stored[i] <= MID;
-          at_vx <= '1;
-          from_stored_side <= '0;
           vx_short <= 1'b1;
           low <= RAIL_LOW;
           high <= RAIL_HIGH;
@@ -224,71 +385,21 @@ module sar_ctrl #(
         4'd2: begin
           sample <= 1'b0;
           track <= 1'b0;
-          hold_short <= 1'b0;
+          hold_open <= 1'b1;
           join_group <= '1;
           vx_short <= 1'b0;
         end
 
-        // d7: a quarter of the units go to the chosen rail, or all of them for code 0
-        4'd4: begin
-          converted <= 1'b1;
-          if (building) begin
-            logic [UNITS-1:0] charged;
-            charged = test_mode && forced == 8'd0 ? at_vx : first_units(at_vx, 7);
-            for (int i = 0; i < UNITS; i++)
-              if (charged[i]) stored[i] <= endpoint;
-            at_vx <= at_vx & ~charged;
-          end
-        end
-
-        // d6: a rail endpoint is charged on every free unit
-        4'd6:
-          if (building && (endpoint == RAIL_LOW || endpoint == RAIL_HIGH))
-            for (int i = 0; i < UNITS; i++)
-              if (!at_vx[i]) stored[i] <= endpoint;
+        4'd4: converted <= 1'b1;
 
         default: ;
       endcase
 
-      // shares: half the units from Vx, half storing the endpoint, both picked evenly
-      if (share_units(next_cycle) != 0 && building) begin
-        logic [UNITS-1:0] from_vx, from_store;
-        logic [8:0] target, level;
-        int half;
-        half = share_units(next_cycle) / 2;
-        target = next_cycle == 4'd5 || next_cycle == 4'd7 ? held_endpoint : endpoint;
-        level = (trial + target) >> 1;
-        from_vx = balanced_units(at_vx, half);
-        from_store = balanced_units(storing(target), half);
-        for (int i = 0; i < UNITS; i++)
-          if (from_vx[i] || from_store[i]) begin
-            stored[i] <= level;
-            from_stored_side[i] <= from_store[i];
-          end
-        at_vx <= from_vx | from_store;
-        trial <= level;
-
-        // code 0 in test mode: every unit, all on the ground rail
-        if (next_cycle == 4'd5 && test_mode && forced == 8'd0) begin
-          at_vx <= '1;
-          for (int i = 0; i < UNITS; i++) stored[i] <= RAIL_LOW;
-          trial <= RAIL_LOW;
-        end
-      end
-
-      // code 0 in test mode: the units joined Vx at cycle 5 from the ground rail, but Vx's
-      // parasitic still held VREF/2, which leaves Vxp at VREF/2 Cp/(28 Cu + Cp), about 2.4 mV.
-      // One more turn on the rail (cycle 6) and on Vx (cycle 7) takes that down by 28 Cu/Cp again.
-      if (test_mode && forced == 8'd0)
-        case (next_cycle)
-          4'd6: at_vx <= '0;
-          4'd7: at_vx <= '1;
-          default: ;
-        endcase
+      if (sharing) trial <= next_cycle == 4'd5 && code_zero ? RAIL_LOW : level;
 
       // Hold units leave in step with the shares. Code 0 in test mode keeps all 28 units on Vx,
       // so every hold unit stays joined.
-      if (building && !(test_mode && forced == 8'd0))
+      if (building && !code_zero)
         case (next_cycle)
           4'd5:  join_group[0] <= 1'b0;
           4'd7:  join_group[1] <= 1'b0;
@@ -298,13 +409,6 @@ module sar_ctrl #(
           default: ;
         endcase
     end
-  end
-
-  // switch controls: Vx units share, rail units stay on their rail, other units float
-  for (genvar i = 0; i < UNITS; i++) begin : unit_switches
-    assign sh[i] = at_vx[i];
-    assign up[i] = !at_vx[i] && stored[i] == RAIL_HIGH;
-    assign dn[i] = !at_vx[i] && stored[i] == RAIL_LOW;
   end
 
 endmodule
