@@ -217,7 +217,8 @@ the test or run that covers each case, and says plainly where that test is not b
      - Every control input of the macro now enters one small driver stage (dac_driver,
        hold_driver, vx_short, clock_gate), and its gate charge is counted once, as the nets' load
        in the controller's logic power, not in the macro's power row.
-     - logic_power from the flow, which is not built yet (signoff/pending).
+     - logic_power from the flow bench, with the load of every control net: 588 uW at tt and
+       16 MHz (doc/datasheet.rst, run E), reported.
    * - 27
      - The hold and Vx shorts leaked 2.05 nA at ff_hot between the full-scale levels.
      - minor
