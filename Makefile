@@ -88,7 +88,7 @@ signoff: all layout
 	  signoff run $$config || exit 1; \
 	done
 
-test: generated rtl logic count model signoff
+test: generated rtl count model signoff
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-# power of the routed block at typical, from the gate-level activity
+# power of the routed block at one Liberty corner, from the gate-level activity
 read_liberty $::env(POWER_LIB)
 read_verilog $::env(ROUTED_NETLIST)
 link_design sar_ctrl

@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -22,9 +22,12 @@ OFFSET_SEEDS = tuple(range(1, 13))
 MIM_SEED = 1
 MIM_SAMPLES = 64
 MIM_SIDE_UM = 15.3
-# At most this many ngspice runs at once, one thread each. A level deck takes about 0.9 GB, and
-# in CI the three corners run side by side with the converter decks.
-WORKERS = 3
+# ngspice runs at once, one thread each: three, and more up to eight while cores stand idle. A
+# level deck takes about 0.9 GB. In CI the three corners run side by side with the converter
+# decks, and a planted fault reruns the bench one corner at a time on an otherwise idle machine.
+# Every deck runs alone in its own process, so the figures do not depend on the count.
+MIN_WORKERS = 3
+MAX_WORKERS = 8
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -133,9 +136,40 @@ def simulate(folder):
     jobs["mim"] = (write_deck(folder, "mim", mim_deck(), mismatch_header(header, MIM_SEED), netlist),
                    [f"unit{index}_ff" for index in range(MIM_SAMPLES)])
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(run, deck, names) for name, (deck, names) in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
+    return run_all(jobs)
+
+
+def idle_cores():
+    """Cores that no other runnable process holds now, from the fourth field of /proc/loadavg,
+    which counts this one too."""
+    try:
+        runnable = int(Path("/proc/loadavg").read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return 0
+    return (os.cpu_count() or 1) - (runnable - 1)
+
+
+def run_all(jobs):
+    """Run the decks in the order given, three at once and more while cores stand idle. Above
+    three, one deck starts a poll, so that each new run shows in the count before the next."""
+    waiting = list(jobs.items())
+    running = {}
+    results = {}
+
+    def start():
+        name, (deck, names) = waiting.pop(0)
+        running[pool.submit(run, deck, names)] = name
+
+    with ThreadPoolExecutor(MAX_WORKERS) as pool:
+        while waiting or running:
+            while waiting and len(running) < MIN_WORKERS:
+                start()
+            if waiting and len(running) < MAX_WORKERS and idle_cores() > 0:
+                start()
+            done, _ = wait(running, timeout=2, return_when=FIRST_COMPLETED)
+            for future in done:
+                results[running.pop(future)] = future.result()
+    return results
 
 
 def parameters_text(results, corner, temperature_c, vref_v):

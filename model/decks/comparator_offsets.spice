@@ -43,8 +43,9 @@ xlatch outp outn q qn vdd vss output_latch
 .control
 set num_threads=1
 * One run a point. The mismatch draw is made when the circuit is built and kept through
-* alterparam and reset, so the three points see the same comparator.
-tran 20p 750n
+* alterparam and reset, so the three points see the same comparator. Steps of up to 0.1 ns, as
+* in the comparator_offset bench, where they took a quarter of the time of 20 ps ones.
+tran 0.1n 750n
 meas tran trip_mid find v(dtrip) at=749n
 let offset_mid_mv = 1e3*trip_mid
 echo "offset_mid_mv = $&offset_mid_mv"
@@ -53,7 +54,7 @@ alterparam held_n={vlow}
 alterparam dac_p={vhigh}
 alterparam dac_n={vlow}
 reset
-tran 20p 750n
+tran 0.1n 750n
 meas tran trip_252 find v(dtrip) at=749n
 let offset_252_mv = 1e3*trip_252
 echo "offset_252_mv = $&offset_252_mv"
@@ -62,7 +63,7 @@ alterparam held_n={v3high}
 alterparam dac_p={v3low}
 alterparam dac_n={v3high}
 reset
-tran 20p 750n
+tran 0.1n 750n
 meas tran trip_3 find v(dtrip) at=749n
 let offset_3_mv = 1e3*trip_3
 echo "offset_3_mv = $&offset_3_mv"

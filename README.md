@@ -93,7 +93,7 @@ signoff sim signoff/sar_adc.toml conversion --corner tt -j 1
 
 That transient took 21.5 minutes (1,288 s) on one core (`/usr/bin/time signoff sim signoff/sar_adc.toml conversion --corner tt -j 1`, with seven other single-thread runs on the 8 cores). The converter holds 1,814 MOSFETs, as `make count` prints from the flattened top netlist; it fails above 2,000.
 
-The tests (the generated netlists, the controller's bench around the model's levels and its reset test, the MOSFET count, the model's own tests, then `signoff run` on every configuration in `signoff/`) are run by
+The tests (the generated netlists, the MOSFET count, the model's own tests, then `signoff run` on every configuration in `signoff/`, whose logic bench runs the controller's bench around the model's levels and its reset test, as `make logic` does alone) are run by
 
 ```
 make test
