@@ -162,9 +162,9 @@ bold misses its limit and stands in signoff/pending with its reason and its atte
      - B
    * - inl, 90th percentile of 100 draws
      - 0.75 LSB
-     - 0.566 LSB
-     - 0.558 LSB
-     - 0.604 LSB
+     - 0.565 LSB
+     - 0.559 LSB
+     - 0.603 LSB
      - model
      - B
    * - enob, near-Nyquist sine (stretch)
@@ -216,11 +216,12 @@ bold misses its limit and stands in signoff/pending with its reason and its atte
      -
      - routed
      - E
-   * - logic_power at 16 MHz, tt Liberty, nominal RC (reported)
+   * - logic_power at 16 MHz (reported): tt_025C_1v80 and nominal RC, ss_n40C_1v60 and max RC,
+       ff_100C_1v95 and min RC
      - none
      - 588 uW
-     -
-     -
+     - 457 uW
+     - 740 uW
      - routed
      - E
 
@@ -340,13 +341,15 @@ A. Clean-clone CI (``HOME= bash .ci/run``, 8 cores) on commit 07ce525. The contr
    The controller was then restructured to meet 16 MHz (doc/notes/controller-decision-path.md);
    ``make equivalence`` compared its outputs with the previous controller's at 434,428 instants
    of about 6,770 frames from the same inputs, with no mismatch.
-B. ``make model-record`` on commit d61a79f, which runs the model bench at each corner and
+B. ``make model-record`` on commit 080dc2e, which runs the model bench at each corner and
    writes doc/model.rst.
 C. ``make offsets`` (doc/offsets.rst) on commit 6528bd3 for ss_cold and ff_hot; the row itself is
    held at tt.
 D. ``signoff sim signoff/sar_adc.toml logic --corner tt`` on commit d8c2b89.
-E. ``signoff sim signoff/sar_adc.toml flow --corner tt`` on commit d8c2b89. The flow took 669 s
-   on 2 cores and placed 4,407 cells (35,152 um2) in a 78,871 um2 core.
+E. ``signoff sim signoff/sar_adc.toml flow --corner tt`` on commit d8c2b89, where the flow took
+   669 s on 2 cores and placed 4,407 cells (35,152 um2) in a 78,871 um2 core; logic_power at
+   ss_cold and ff_hot from ``signoff sim signoff/sar_adc.toml flow -j 3`` on commit 080dc2e,
+   whose three runs shared one build of the same routed block and gave the same tt figures.
 F. ``signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30`` on the deck of
    commit 6528bd3.
 

@@ -22,7 +22,7 @@ comparator's noise and offsets from its schematic.
      - ``signoff sim signoff/sar_adc.toml model --corner tt``
    * - tt
      - inl
-     - 0.5665 LSB
+     - 0.5652 LSB
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner tt``
    * - tt
@@ -42,7 +42,7 @@ comparator's noise and offsets from its schematic.
      - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
    * - ss_cold
      - inl
-     - 0.5576 LSB
+     - 0.5594 LSB
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
    * - ss_cold
@@ -52,17 +52,17 @@ comparator's noise and offsets from its schematic.
      - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
    * - ss_cold
      - enob
-     - 7.702 bit
+     - 7.703 bit
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
    * - ff_hot
      - dnl
-     - 0.1757 LSB
+     - 0.1756 LSB
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
    * - ff_hot
      - inl
-     - 0.6035 LSB
+     - 0.6033 LSB
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
    * - ff_hot

@@ -55,7 +55,7 @@ exec 9> "$root/build/flow.lock"
 flock 9
 if [ -f "$work/inputs.sha256" ] && [ "$(cat "$work/inputs.sha256")" = "$stamp" ] \
   && [ -f "$ROUTED_ODB" ] && [ -f "$ROUTED_NETLIST" ]; then
-  built="by an earlier run of this bench from the same inputs ($(cat "$work/flow_seconds") s on 2 cores)"
+  built="by another run of this bench from the same inputs ($(cat "$work/flow_seconds") s on 2 cores)"
 else
   rm -rf "$work"
   mkdir -p "$work"

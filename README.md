@@ -57,21 +57,21 @@ The figures below come from single runs, one bench at one corner on one ngspice 
 | sampling_order, tracking_order | at least 0 ns | 0.35, 0.40 ns | 0.59, 0.65 ns | 0.28, 0.32 ns | met | schematic |
 | sampler_stress | at most 1.98 V | 1.90 V | 1.71 V | 2.08 V | missed at ff_hot | schematic |
 | dnl (90th percentile of 100 draws) | at most 0.5 LSB | 0.162 LSB | 0.150 LSB | 0.176 LSB | met | model |
-| inl (90th percentile of 100 draws) | at most 0.75 LSB | 0.566 LSB | 0.558 LSB | 0.604 LSB | met | model |
+| inl (90th percentile of 100 draws) | at most 0.75 LSB | 0.565 LSB | 0.559 LSB | 0.603 LSB | met | model |
 | enob (near-Nyquist sine, stretch) | at least 7.6 bit | 7.68 bit | 7.70 bit | 7.63 bit | met | model |
 | model_agreement (test levels at 64, 128, 192) | at most 0.2 LSB | 0.119 LSB | 0.066 LSB | 0.196 LSB | met | model against extracted array |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met | RTL |
 | flow_violations | 0 | 0 | | | met | routed controller |
 | setup_slack_slow, hold_slack_slow (ss_n40C_1v60, max RC, 5% derate) | at least 0 ns | 0.154, 0.290 ns | | | met | routed controller |
 | setup_slack_fast, hold_slack_fast (ff_n40C_1v95, min RC, 5% derate) | at least 0 ns | 1.930, 0.125 ns | | | met | routed controller |
-| logic_power (16 MHz, tt Liberty) | reported | 588 uW | | | reported | routed controller |
+| logic_power (16 MHz, each corner's nearest Liberty) | reported | 588 uW | 457 uW | 740 uW | reported | routed controller |
 | track_bus_dip | at least -0.1 V | -0.067 V | -0.049 V | -0.085 V | met | schematic |
 
 The power row covers VDD and VREF at 1 MS/s, without the controller's logic: VDD 12.0 uW and VREF 20.8 uW at tt, VDD 9.0 uW and VREF 23.3 uW at ss_cold, VDD 19.8 uW and VREF 18.4 uW at ff_hot. The eight inputs (codes 3, 252, 40, 127, 128, 150, 196 and 213, the first of them right after the supply ramp and reset) read 3, 252, 40, 127, 128, 149, 196 and 214 at all three corners. At ff_hot the drivers' leakage was most of the excess before their logic pfets became high-Vt (doc/notes/driver-leakage-at-ff-hot.md).
 
 The drawn array measures 214.86 by 172.90 um (37,149 um2), as `make layout` prints from the drawn layout (doc/dac_array_layout.png). Its Cp/Cu is read by array_parasitic on the extracted array with its unit switches and the comparator input in reset, against the specification's 0.1 and the plan's own budget of 0.07.
 
-The model rows come from the model bench (`model/bench.py`), which simulates at the corner the extracted array with its switches (Cp/Cu and every unit), the comparator's noise and its offsets at three operating points on 12 fixed seeds, the kit's MIM mismatch and the transistor test-mode levels of codes 0, 64, 128, 192 and 255, writes the model's parameter file from them, and then runs the model: 100 fixed-seed draws for DNL and INL, a near-Nyquist sine for ENOB, and its own test-mode levels against the transistors'. The model agrees with the transistors within 0.2 LSB at codes 64, 128 and 192, but not at the endpoints (code 255 reads 0.23 to 0.31 LSB higher on transistors than in the model), so against the endpoint line the transistors' code 192 sits 0.2 to 0.5 LSB further off than the model's. The model leaves out the switches' charge injection and the comparator's kick, which make that difference: in a trial run of dac_levels at tt with the comparator held in reset, code 192 read 0.47 LSB instead of 0.59 LSB. The controller's bench (`tests/logic/run_logic.sh`) runs the RTL around the model's exported levels and checks the units on Vx and the level at every one of the 4,096 decisions of 256 conversions and 256 test levels, with TEST, FORCE and RST_N changed mid-frame and inputs beyond full scale; a reset test in Icarus counts unknown outputs. The flow bench (`flow/run_flow.sh`) takes `rtl/sar_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd at 16 MHz, extracts the routed block, times it at the slow and fast Liberty corners with a 5% derate and takes its power at tt from the activity of twelve conversions of the routed netlist; the flow itself took 11 minutes on 2 cores on commit d8c2b89, and the controller is restructured for it as doc/notes/controller-decision-path.md tells. Records kept outside CI, each written by its make target from its own runs:
+The model rows come from the model bench (`model/bench.py`), which simulates at the corner the extracted array with its switches (Cp/Cu and every unit), the comparator's noise and its offsets at three operating points on 12 fixed seeds, the kit's MIM mismatch and the transistor test-mode levels of codes 0, 64, 128, 192 and 255, writes the model's parameter file from them, and then runs the model: 100 fixed-seed draws for DNL and INL, a near-Nyquist sine for ENOB, and its own test-mode levels against the transistors'. The model agrees with the transistors within 0.2 LSB at codes 64, 128 and 192, but not at the endpoints (code 255 reads 0.23 to 0.31 LSB higher on transistors than in the model), so against the endpoint line the transistors' code 192 sits 0.2 to 0.5 LSB further off than the model's. The model leaves out the switches' charge injection and the comparator's kick, which make that difference: in a trial run of dac_levels at tt with the comparator held in reset, code 192 read 0.47 LSB instead of 0.59 LSB. The controller's bench (`tests/logic/run_logic.sh`) runs the RTL around the model's exported levels and checks the units on Vx and the level at every one of the 4,096 decisions of 256 conversions and 256 test levels, with TEST, FORCE and RST_N changed mid-frame and inputs beyond full scale; a reset test in Icarus counts unknown outputs. The flow bench (`flow/run_flow.sh`) takes `rtl/sar_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd at 16 MHz, extracts the routed block, times it at the slow and fast Liberty corners with a 5% derate and takes its power from the activity of twelve conversions of the routed netlist. signoff runs it at each corner, because the logic_power row names none: the first run builds the routed block in build/flow under a lock, the others wait for it and reuse it while its inputs are unchanged, and each run takes the power at the Liberty and RC nearest its own corner. The flow itself took 11 minutes on 2 cores on commit d8c2b89, and the controller is restructured for it as doc/notes/controller-decision-path.md tells. Records kept outside CI, each written by its make target from its own runs:
 
 | Record | What it shows |
 |---|---|
