@@ -4,6 +4,7 @@ then the model gives DNL, INL, ENOB and its agreement with the transistors' test
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -29,6 +30,9 @@ MIM_SIDE_UM = 15.3
 MIN_WORKERS = 3
 MAX_WORKERS = 8
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+# ngspice lowers the case of a .model line, the controller's path included, and a controller
+# that fails to load leaves d_cosim with no ports: the deck then runs without it, or hangs.
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 
 
 class BenchError(Exception):
@@ -80,8 +84,12 @@ def run(deck, names):
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    for failure in COSIM_FAILURES:
+        if failure in text:
+            raise BenchError(f"{log}: the controller's co-simulation failed: {failure}")
     figures = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             try:
@@ -117,7 +125,13 @@ def simulate(folder):
     for code in LEVEL_CODES:
         body = (ROOT / f"model/decks/level_{code}.spice").read_text()
         jobs[f"level_{code}"] = (write_deck(folder, f"level_{code}", body, header, netlist), ["level_v"])
-    controller = (ROOT / "benches/controller.spice").read_text().replace("$ROOT", str(ROOT))
+    # The controller runs from a copy in the run folder, named by a relative path in lower case,
+    # because ngspice lowers the case of the path in its .model line.
+    shutil.copyfile(ROOT / "build/sar_ctrl.vvp", folder / "sar_ctrl.vvp")
+    controller = (ROOT / "benches/controller.spice").read_text()
+    if "$ROOT/build/sar_ctrl.vvp" not in controller:
+        raise BenchError("benches/controller.spice names no $ROOT/build/sar_ctrl.vvp")
+    controller = controller.replace("$ROOT/build/sar_ctrl.vvp", "./sar_ctrl.vvp")
     (folder / "benches").mkdir(exist_ok=True)
     (folder / "benches/controller.spice").write_text(controller)
 

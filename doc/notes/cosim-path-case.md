@@ -1,0 +1,13 @@
+# The model bench ran its level decks without the controller under a path with capitals
+
+## Failure
+
+In a clean-clone CI run from a folder whose name held a capital letter, every transistor test-mode level deck of the model bench printed `Unable to open input file` for the controller, then `mismatched XSPICE/co-simulator input counts: 12/0` and `output counts: 105/0`. Some of those decks ran to the end with no controller and echoed a level anyway (code 128's level at ff_hot was also given for codes 0 to 255); the others hung at the start of the transient, both of ngspice's threads waiting, until the bench's time limit. The earlier records ran from folders in lower case, and their logs have neither message.
+
+## Cause
+
+ngspice lowers the case of a `.model` line, and with it the path of the controller in `sim_args`. model/bench.py wrote the absolute path of build/sar_ctrl.vvp there, so Icarus looked for a file that does not exist. d_cosim then has no ports, and the Icarus shim's thread, whose simulation ended at once, signals ngspice's thread without the lock that their handshake assumes.
+
+## Fix
+
+The bench copies the controller into its run folder and names it `./sar_ctrl.vvp`, as signoff does for the converter decks, and it fails a deck whose log holds either message, so a controller that did not load can no longer give a figure. The model bench at tt from a clone under /tmp/CaseTest gave the recorded figures (inl 0.5652 LSB, level agreement 0.1192 LSB).
