@@ -82,11 +82,18 @@ model:
 flow:
 	sh flow/run_flow.sh
 
+# signoff run on each configuration: the drawn array alone, then the macro. The routed controller
+# takes the stock flow some 12 minutes, so it is built beside the macro's run from its start, and
+# the flow bench waits for it under its lock (flow/run_flow.sh). It starts after the array's run,
+# whose planted fault copies the build folder.
 signoff: all layout
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	signoff run signoff/dac_array.toml
+	sh flow/run_flow.sh --build-only > build/flow_build.log 2>&1 & build=$$!; \
+	status=0; \
+	signoff run signoff/sar_adc.toml || status=1; \
+	wait $$build || { echo "the routed controller's build failed, see build/flow_build.log"; status=1; }; \
+	cat build/flow_build.log; \
+	exit $$status
 
 test: generated rtl count model signoff
 

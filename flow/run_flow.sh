@@ -4,8 +4,16 @@
 # signoff runs this bench at each corner, because the logic_power row names none. The routed
 # block does not depend on the corner, so it is built once, in build/flow under a lock, and built
 # again only when its inputs change; every run then extracts, times and checks the routed block in
-# its own folder and takes its power with the Liberty and RC of its own corner.
+# its own folder and takes its power with the Liberty and RC of its own corner. With --build-only
+# the script builds the routed block and stops, which make signoff starts beside signoff run.
 set -eu
+
+build_only=no
+case ${1:-} in
+  --build-only) build_only=yes ;;
+  "") ;;
+  *) echo "run_flow: unknown argument $1" >&2; exit 1 ;;
+esac
 
 : "${FLOW_HOME:?set FLOW_HOME to the flow folder of OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?set PDK_ROOT to the folder that holds sky130A}"
@@ -72,6 +80,10 @@ else
   fi
   echo "$stamp" > "$work/inputs.sha256"
   built="in this run ($(cat "$work/flow_seconds") s on 2 cores)"
+fi
+if [ "$build_only" = yes ]; then
+  echo "run_flow: the routed block was built $built"
+  exit 0
 fi
 # the routed block stays as it is while any run reads it
 flock -s 9

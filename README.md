@@ -71,7 +71,7 @@ The power row covers VDD and VREF at 1 MS/s, without the controller's logic: VDD
 
 The drawn array measures 214.86 by 172.90 um (37,149 um2), as `make layout` prints from the drawn layout (doc/dac_array_layout.png). Its Cp/Cu is read by array_parasitic on the extracted array with its unit switches and the comparator input in reset, against the specification's 0.1 and the plan's own budget of 0.07.
 
-The model rows come from the model bench (`model/bench.py`), which simulates at the corner the extracted array with its switches (Cp/Cu and every unit), the comparator's noise and its offsets at three operating points on 12 fixed seeds, the kit's MIM mismatch and the transistor test-mode levels of codes 0, 64, 128, 192 and 255, writes the model's parameter file from them, and then runs the model: 100 fixed-seed draws for DNL and INL, a near-Nyquist sine for ENOB, and its own test-mode levels against the transistors'. The model agrees with the transistors within 0.2 LSB at codes 64, 128 and 192, but not at the endpoints (code 255 reads 0.23 to 0.31 LSB higher on transistors than in the model), so against the endpoint line the transistors' code 192 sits 0.2 to 0.5 LSB further off than the model's. The model leaves out the switches' charge injection and the comparator's kick, which make that difference: in a trial run of dac_levels at tt with the comparator held in reset, code 192 read 0.47 LSB instead of 0.59 LSB. The controller's bench (`tests/logic/run_logic.sh`) runs the RTL around the model's exported levels and checks the units on Vx and the level at every one of the 4,096 decisions of 256 conversions and 256 test levels, with TEST, FORCE and RST_N changed mid-frame and inputs beyond full scale; a reset test in Icarus counts unknown outputs. The flow bench (`flow/run_flow.sh`) takes `rtl/sar_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd at 16 MHz, extracts the routed block, times it at the slow and fast Liberty corners with a 5% derate and takes its power from the activity of twelve conversions of the routed netlist. signoff runs it at each corner, because the logic_power row names none: the first run builds the routed block in build/flow under a lock, the others wait for it and reuse it while its inputs are unchanged, and each run takes the power at the Liberty and RC nearest its own corner. The flow itself took 11 minutes on 2 cores on commit d8c2b89, and the controller is restructured for it as doc/notes/controller-decision-path.md tells. Records kept outside CI, each written by its make target from its own runs:
+The model rows come from the model bench (`model/bench.py`), which simulates at the corner the extracted array with its switches (Cp/Cu and every unit), the comparator's noise and its offsets at three operating points on 12 fixed seeds, the kit's MIM mismatch and the transistor test-mode levels of codes 0, 64, 128, 192 and 255, writes the model's parameter file from them, and then runs the model: 100 fixed-seed draws for DNL and INL, a near-Nyquist sine for ENOB, and its own test-mode levels against the transistors'. The model agrees with the transistors within 0.2 LSB at codes 64, 128 and 192, but not at the endpoints (code 255 reads 0.23 to 0.31 LSB higher on transistors than in the model), so against the endpoint line the transistors' code 192 sits 0.2 to 0.5 LSB further off than the model's. The model leaves out the switches' charge injection and the comparator's kick, which make that difference: in a trial run of dac_levels at tt with the comparator held in reset, code 192 read 0.47 LSB instead of 0.59 LSB. The controller's bench (`tests/logic/run_logic.sh`) runs the RTL around the model's exported levels and checks the units on Vx and the level at every one of the 4,096 decisions of 256 conversions and 256 test levels, with TEST, FORCE and RST_N changed mid-frame and inputs beyond full scale; a reset test in Icarus counts unknown outputs. The flow bench (`flow/run_flow.sh`) takes `rtl/sar_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd at 16 MHz, extracts the routed block, times it at the slow and fast Liberty corners with a 5% derate and takes its power from the activity of twelve conversions of the routed netlist. signoff runs it at each corner, because the logic_power row names none: the routed block is built once, in build/flow under a lock, and reused while its inputs are unchanged, and each run takes the power at the Liberty and RC nearest its own corner. `make signoff` starts that build beside the macro's `signoff run`, so that it is done by the time the flow bench's turn comes. The flow itself took 11 minutes on 2 cores on commit d8c2b89, and the controller is restructured for it as doc/notes/controller-decision-path.md tells. Records kept outside CI, each written by its make target from its own runs:
 
 | Record | What it shows |
 |---|---|
@@ -93,7 +93,7 @@ signoff sim signoff/sar_adc.toml conversion --corner tt -j 1
 
 That transient took 21.5 minutes (1,288 s) on one core (`/usr/bin/time signoff sim signoff/sar_adc.toml conversion --corner tt -j 1`, with seven other single-thread runs on the 8 cores). The converter holds 1,814 MOSFETs, as `make count` prints from the flattened top netlist; it fails above 2,000.
 
-The tests (the generated netlists, the MOSFET count, the model's own tests, then `signoff run` on every configuration in `signoff/`, whose logic bench runs the controller's bench around the model's levels and its reset test, as `make logic` does alone) are run by
+The tests (the generated netlists, the MOSFET count, the model's own tests, then `signoff run` on the array's configuration and on the macro's, whose logic bench runs the controller's bench around the model's levels and its reset test, as `make logic` does alone) are run by
 
 ```
 make test
