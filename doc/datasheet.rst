@@ -332,15 +332,14 @@ from run A.
 
 Runs:
 
-A. Clean-clone CI (``HOME= bash .ci/run``, 8 cores) on commit 07ce525. The controller has changed
-   in three places since then (doc/notes/hold-join-at-test-code-zero.md,
-   doc/notes/dec-read-after-reset.md and doc/notes/icarus-countones.md). Run alone under
-   d_cosim before and after the change, the controller put the same units on Vx as the model at
-   all 4,096 decisions of the 256 conversions and 256 test levels both times, and test code 0 now
-   keeps every hold unit joined. dac_levels at tt read 0.592 LSB after the change, as before it.
-   The controller was then restructured to meet 16 MHz (doc/notes/controller-decision-path.md);
+A. Clean-clone CI (``HOME= bash .ci/run``, 8 cores) on commit 4b2dbea, 27.2 minutes in all. Its
+   controller is the one restructured to meet 16 MHz (doc/notes/controller-decision-path.md);
    ``make equivalence`` compared its outputs with the previous controller's at 434,428 instants
-   of about 6,770 frames from the same inputs, with no mismatch.
+   of about 6,770 frames from the same inputs, with no mismatch. Each figure that the tables
+   take from run A was read from this run's values and logs, and each figure of runs B, D and E
+   reads the same in this run at the precision printed here. The clean-clone CI run on commit
+   07ce525, with the previous controller, gave the same figures at that precision except VREF's
+   share of the power at tt, 20.8 uW where this run gives 20.7 uW.
 B. ``make model-record`` on commit 080dc2e, which runs the model bench at each corner and
    writes doc/model.rst.
 C. ``make offsets`` (doc/offsets.rst) on commit 6528bd3 for ss_cold and ff_hot; the row itself is
@@ -356,7 +355,7 @@ F. ``signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30
 Power
 -----
 
-At tt and 1 MS/s the macro draws 12.0 uW from VDD and 20.8 uW from VREF, 32.8 uW in all against the
+At tt and 1 MS/s the macro draws 12.0 uW from VDD and 20.7 uW from VREF, 32.8 uW in all against the
 40 uW row (run A). VDD covers the bootstrapped samplers, the unit drivers, the shorts, the
 comparator, its latch and the clock gate, and every control input's gate charge is counted once,
 through those driver stages. VREF covers the charge of the DAC units and the flipped hold units,

@@ -67,7 +67,7 @@ The figures below come from single runs, one bench at one corner on one ngspice 
 | logic_power (16 MHz, each corner's nearest Liberty) | reported | 588 uW | 457 uW | 740 uW | reported | routed controller |
 | track_bus_dip | at least -0.1 V | -0.067 V | -0.049 V | -0.085 V | met | schematic |
 
-The power row covers VDD and VREF at 1 MS/s, without the controller's logic: VDD 12.0 uW and VREF 20.8 uW at tt, VDD 9.0 uW and VREF 23.3 uW at ss_cold, VDD 19.8 uW and VREF 18.4 uW at ff_hot. The eight inputs (codes 3, 252, 40, 127, 128, 150, 196 and 213, the first of them right after the supply ramp and reset) read 3, 252, 40, 127, 128, 149, 196 and 214 at all three corners. At ff_hot the drivers' leakage was most of the excess before their logic pfets became high-Vt (doc/notes/driver-leakage-at-ff-hot.md).
+The power row covers VDD and VREF at 1 MS/s, without the controller's logic: VDD 12.0 uW and VREF 20.7 uW at tt, VDD 9.0 uW and VREF 23.3 uW at ss_cold, VDD 19.8 uW and VREF 18.4 uW at ff_hot. The eight inputs (codes 3, 252, 40, 127, 128, 150, 196 and 213, the first of them right after the supply ramp and reset) read 3, 252, 40, 127, 128, 149, 196 and 214 at all three corners. At ff_hot the drivers' leakage was most of the excess before their logic pfets became high-Vt (doc/notes/driver-leakage-at-ff-hot.md).
 
 The drawn array measures 214.86 by 172.90 um (37,149 um2), as `make layout` prints from the drawn layout (doc/dac_array_layout.png). Its Cp/Cu is read by array_parasitic on the extracted array with its unit switches and the comparator input in reset, against the specification's 0.1 and the plan's own budget of 0.07.
 
@@ -99,7 +99,7 @@ The tests (the generated netlists, the MOSFET count, the model's own tests, then
 make test
 ```
 
-and CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone, `HOME= bash .ci/run` took 25.5 minutes (1,527 s, the spec check of sar_adc 1,388 s) on 8 cores on commit 1923d80, which added the comparator_threshold and kick_return benches, and ended SIGNOFF OPEN for sar_adc and SIGNOFF PASS for dac_array; before those benches it took 20.3 and 21.5 minutes (1,215 s and 1,291 s).
+and CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone, `HOME= bash .ci/run` took 27.2 minutes (1,634 s: the spec check of sar_adc 1,321 s, its planted faults 270 s) on 8 cores on commit 4b2dbea, and ended SIGNOFF OPEN for sar_adc, with the rows of `signoff/pending` open and all six faults caught, and SIGNOFF PASS for dac_array. The routed controller's build beside it took 1,042 s on 2 cores. Before the model, logic and flow benches, on commit 1923d80, it took 25.5 minutes (1,527 s).
 
 Records that are too long for CI are make targets: `make crossings`, `make offsets`, `make tester-view` and `make model-record` each run their benches and rewrite their page in doc/. `make equivalence` runs the controller against its previous implementation cycle for cycle (doc/notes/controller-decision-path.md); it is kept out of `make test` because a later change to the controller may leave the earlier one on purpose.
 
