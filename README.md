@@ -82,7 +82,7 @@ The model rows come from the model bench (`model/bench.py`), which simulates at 
 
 ## Running it
 
-The project needs the `signoff` command, ngspice 45 with Icarus Verilog for d_cosim, OpenROAD-flow-scripts under `FLOW_HOME` with `openroad`, `sta` and `yosys` on the path, Python 3 with gdstk, numpy and pytest (matplotlib for the datasheet's curves), and the SKY130 kit under `PDK_ROOT`. `signoff` is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, ngspice 45 with Icarus Verilog for d_cosim, OpenROAD-flow-scripts under `FLOW_HOME` with `openroad`, `sta` and `yosys` on the path, Python 3 with gdstk, numpy and pytest (matplotlib for the datasheet's curves; the model imports no scipy, so CI installs none), and the SKY130 kit under `PDK_ROOT`. `signoff` is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Build the netlists, the controller and the array layout, then convert the eight fixed inputs at the typical corner:
 
