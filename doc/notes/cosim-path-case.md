@@ -2,7 +2,7 @@
 
 ## Failure
 
-In a clean-clone CI run from a folder whose name held a capital letter, every transistor test-mode level deck of the model bench printed `Unable to open input file` for the controller, then `mismatched XSPICE/co-simulator input counts: 12/0` and `output counts: 105/0`. Some of those decks ran to the end with no controller and echoed a level anyway (codes 128 and 192 at ff_hot both gave -5.4 mV); the others hung at the start of the transient, both of ngspice's threads waiting, until the bench's time limit. The earlier records ran from folders in lower case, and their transistor levels (about -1.49 V and +1.49 V at codes 0 and 255, 0 V at 128) show the controller at work; without it, the decks of codes 128 and 192 at ff_hot both echoed -5.4 mV.
+In a clean-clone CI run from a folder whose name held a capital letter, every transistor test-mode level deck of the model bench printed `Unable to open input file` for the controller, then `mismatched XSPICE/co-simulator input counts: 12/0` and `output counts: 105/0`. Some of those decks ran to the end with no controller and echoed a level anyway (codes 128 and 192 at ff_hot both gave -5.4 mV); the others hung at the start of the transient, both of ngspice's threads waiting, until the run was stopped. The earlier records ran from folders in lower case, and their transistor levels (about -1.49 V and +1.49 V at codes 0 and 255, 0 V at 128) show the controller at work.
 
 ## Cause
 
