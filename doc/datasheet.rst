@@ -96,7 +96,8 @@ Characteristics
 Each figure names its source: schematic (every block as transistors, the DAC array as its
 schematic), extracted (the drawn DAC array from Magic, the other blocks as schematics), model (the
 behavioural model with its parameters from those netlists at the same corner), RTL, or routed
-(the controller after the stock OpenROAD flow). The runs are listed under the table. A figure in
+(the controller's layout from the stock OpenROAD flow, with parasitics extracted from it by
+OpenRCX). The runs are listed under the table. A figure in
 bold misses its limit and stands in signoff/pending with its reason and its attempts
 (doc/attempts.rst). Stretch rows gate nothing.
 

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first controller routed clean on sky130hd through the stock flow, but missed setup at both Liberty corners (each corner timed alone on the routed netlist with its own extracted parasitics and a 5% derate):
+The first controller routed clean on sky130hd through the stock flow, but missed setup at both Liberty corners. The figures come from the flow bench on commit 1748434, each corner timed alone on the routed layout with parasitics extracted by OpenRCX and a 5% derate:
 
 | Figure | ss_n40C_1v60, max RC | ff_n40C_1v95, min RC |
 |---|---|---|
@@ -34,7 +34,7 @@ In the flow (flow/config.mk), global routing holds back half of met1 instead of 
 
 ## Trials on the way
 
-Each is one run of flow/run_flow.sh on 2 cores.
+Each is one run of flow/run_flow.sh on 2 cores, in a copy of the project that held the RTL and flow settings of its line, timed on the routed layout with extracted parasitics. The last line's RTL and settings were committed as d8c2b89.
 
 | RTL and flow | Cells | Flow time | Setup slack, slow | Cause of the miss |
 |---|---|---|---|---|
