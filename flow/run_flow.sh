@@ -100,7 +100,7 @@ done
 
 # timing, one corner a session
 time_corner() {
-  TIMING_LIB=$cells/lib/sky130_fd_sc_hd__$2.lib SPEF_FILE=$signoff/$3.spef TIMING_REPORT=$signoff/timing_$1.rpt \
+  LIBERTY=$cells/lib/sky130_fd_sc_hd__$2.lib SPEF_FILE=$signoff/$3.spef TIMING_REPORT=$signoff/timing_$1.rpt \
     sta -no_splash -exit "$here/timing.tcl" > "$signoff/timing_$1.log" 2>&1 \
     || fail "timing at $1 failed, see $signoff/timing_$1.log"
 }
@@ -117,7 +117,7 @@ iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$signoff/activity/tb.vvp" \
 frames=$(figure frames "$signoff/activity/run.log")
 code_failures=$(figure code_failures "$signoff/activity/run.log")
 test "$code_failures" = 0 || fail "the routed netlist converted $code_failures codes wrongly, see $signoff/activity/run.log"
-POWER_LIB=$cells/lib/sky130_fd_sc_hd__$power_lib.lib SPEF_FILE=$signoff/$power_rc.spef \
+LIBERTY=$cells/lib/sky130_fd_sc_hd__$power_lib.lib SPEF_FILE=$signoff/$power_rc.spef \
   ACTIVITY_VCD=$signoff/activity/activity.vcd POWER_REPORT=$signoff/power.rpt \
   sta -no_splash -exit "$here/power.tcl" > "$signoff/power.log" 2>&1 || fail "power failed, see $signoff/power.log"
 power_watts=$(awk '$1 == "Total" && NF == 6 { print $5 }' "$signoff/power.rpt")

@@ -1,13 +1,7 @@
 # one Liberty corner of the routed block, with its parasitics and a 5% derate
-read_liberty $::env(TIMING_LIB)
-read_verilog $::env(ROUTED_NETLIST)
-link_design sar_ctrl
-
-set ::clock_tree_built 1
-read_sdc $::env(CONTROLLER_SDC)
+source [file join [file dirname [info script]] routed.tcl]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
-read_spef $::env(SPEF_FILE)
 set sta_recovery_removal_checks_enabled 1
 
 report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 3 > $::env(TIMING_REPORT)
