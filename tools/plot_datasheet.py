@@ -19,17 +19,14 @@ from model import enob, linearity  # noqa: E402
 from model.parameters import load  # noqa: E402
 from model.plots import DPI, SIZE, spectrum_plot, transfer_plot  # noqa: E402
 
-LSB = 2 * 1.5 / 256
-
-
-def endpoint_errors(levels):
+def endpoint_errors(levels, lsb_v):
     """Each code's level against the line through codes 0 and 255, in LSB."""
     codes = sorted(levels)
     slope = (levels[255] - levels[0]) / 255
-    return codes, [(levels[code] - levels[0] - code * slope) / LSB for code in codes]
+    return codes, [(levels[code] - levels[0] - code * slope) / lsb_v for code in codes]
 
 
-def levels_plot(path):
+def levels_plot(path, lsb_v):
     records = {}
     with (ROOT / "doc" / "model_levels.csv").open() as handle:
         for row in csv.DictReader(handle):
@@ -41,7 +38,7 @@ def levels_plot(path):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for (corner, kinds), colour in zip(records.items(), ("tab:blue", "tab:green", "tab:red")):
         for kind, style in (("transistor", "o-"), ("model", "x--")):
-            codes, errors = endpoint_errors(kinds[kind])
+            codes, errors = endpoint_errors(kinds[kind], lsb_v)
             axes.plot(codes, errors, style, color=colour, label=f"{corner}, {kind}")
     axes.axhline(0.5, color="grey", linewidth=0.6)
     axes.axhline(-0.5, color="grey", linewidth=0.6)
@@ -58,7 +55,7 @@ def main():
     params = load(ROOT / "model" / "parameters.toml")
     transfer_plot(linearity(params), params.corner, ROOT / "doc" / "model_linearity.png")
     spectrum_plot(enob(params), params.corner, ROOT / "doc" / "model_spectrum.png")
-    levels_plot(ROOT / "doc" / "test_levels.png")
+    levels_plot(ROOT / "doc" / "test_levels.png", 2 * params.vref_v / 256)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "records"
+sys.path.insert(0, str(ROOT))
+
+from model.bench import LEVEL_CODES  # noqa: E402
+from model.parameters import load  # noqa: E402
 
 # each block's shortest bench, with the configuration that holds it
 BLOCKS = [("comparator, output latch", "sar_adc", "comparator_noise"),
@@ -31,7 +35,6 @@ OFFSET_CORNERS = ["ss_cold", "ff_hot"]
 TESTER_CODES = [0, 31, 32, 191, 192]
 
 MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
-LEVEL_CODES = [0, 64, 128, 192, 255]
 
 
 def run(name, arguments):
@@ -153,12 +156,13 @@ def model(workers):
             rows.append([corner, value["row"], figure(value), "model, parameters from the netlists in its"
                          " parameter file", shown(command)])
         figures = printed(f"model_{corner}")
+        written = OUT / f"model_{corner}" / "spec" / "model" / corner / "parameters.toml"
+        lsb_v = 2 * load(written).vref_v / 256
         for code in LEVEL_CODES:
             transistor = float(figures[f"transistor_level_{code}_v"])
             difference = float(figures[f"level_difference_{code}_lsb"])
-            levels.append(f"{corner},{code},{transistor:.6f},{transistor + difference * 3.0 / 256:.6f}")
+            levels.append(f"{corner},{code},{transistor:.6f},{transistor + difference * lsb_v:.6f}")
         if corner == "tt":
-            written = OUT / f"model_{corner}" / "spec" / "model" / corner / "parameters.toml"
             text = written.read_text().replace("# Written by model/bench.py from block simulations at this corner",
                                                "# Written by model/bench.py from block simulations at tt and copied here by"
                                                " make model-record")
