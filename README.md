@@ -99,7 +99,7 @@ The tests (the generated netlists, the MOSFET count, the model's own tests, then
 make test
 ```
 
-and CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone, `HOME= bash .ci/run` took 27.2 minutes (1,634 s: the spec check of sar_adc 1,321 s, its planted faults 270 s) on 8 cores on commit 4b2dbea, and ended SIGNOFF OPEN for sar_adc, with the rows of `signoff/pending` open and all six faults caught, and SIGNOFF PASS for dac_array. The routed controller's build beside it took 1,042 s on 2 cores. Before the model, logic and flow benches, on commit 1923d80, it took 25.5 minutes (1,527 s).
+and CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone, `HOME= bash .ci/run` took 27.9 minutes (1,674 s: the spec check of sar_adc 1,328 s, its planted faults 306 s) on 8 cores on commit 84fff18, and ended SIGNOFF OPEN for sar_adc, with the rows of `signoff/pending` open and all six faults caught, and SIGNOFF PASS for dac_array; the routed controller's build beside it took 994 s on 2 cores. On commit 4b2dbea, run A of the datasheet, it took 27.2 minutes (1,634 s) with the same figures. Before the model, logic and flow benches, on commit 1923d80, it took 25.5 minutes (1,527 s).
 
 Records that are too long for CI are make targets: `make crossings`, `make offsets`, `make tester-view` and `make model-record` each run their benches and rewrite their page in doc/. `make equivalence` runs the controller against its previous implementation cycle for cycle (doc/notes/controller-decision-path.md); it is kept out of `make test` because a later change to the controller may leave the earlier one on purpose.
 
