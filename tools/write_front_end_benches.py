@@ -9,14 +9,22 @@ from write_top import group_of
 ROOT = Path(__file__).resolve().parent.parent
 UNITS = 28
 LSB = 2 * 1.5 / 256
-FRAME = 1000.0
-TRACK = 312.5
+PERIOD = 62.5
+FRAME = 16 * PERIOD
+TRACK = 5 * PERIOD
 FIRST_DECISION = 94.0
 RESET = 1500.0
 INPUTS_UP = 400.0
 EDGE = 0.2
-RELEASES = (125.0, 250.0, 375.0, 500.0, 625.0)
-CELLS = ("sampler", "hold_driver", "hold_switch_direct", "hold_switch_flipped", "vx_short")
+# The controller samples on the falling edge into cycle 2 and releases group g on the falling
+# edge into cycle 5, 7, 8, 9 or 11; group 5 stays until tracking. Times are from the sampling edge.
+RELEASE_CYCLES = (5, 7, 8, 9, 11)
+RELEASES = tuple((cycle - 2) * PERIOD for cycle in RELEASE_CYCLES)
+# Decisions d7 to d0 are read on the falling edge into cycles 4, 6 and 8 to 13, at the end of the
+# comparator's evaluation; the bench reads the held pair 1 ns before that edge.
+DECISION_CYCLES = (4, 6, 8, 9, 10, 11, 12, 13)
+DECISIONS = tuple((cycle - 2) * PERIOD - 1.0 for cycle in DECISION_CYCLES)
+CELLS = ("sampler", "hold_driver", "hold_switch_direct", "hold_switch_flipped", "hold_tie", "hold_flip_bus")
 
 
 def code_inputs(code, inn=None):
@@ -51,11 +59,12 @@ def read_cells():
 def front_end():
     """Instances shared by both benches: samplers, driver, 56 units, arrays, short, comparator."""
     titles = {"xsamplep": "samplers", "xdriver": "shared hold driver",
+              "xflipbusp": "each side's flipped bottoms reach the other input through one switch",
               "xdp0": "P side hold units, 0 to 13 direct, 14 to 27 flipped",
               "xdn0": "N side hold units, 0 to 13 direct, 14 to 27 flipped"}
     lines = []
     for instance, cell, nets in bench_instances():
-        if instance == "xholdshort":
+        if instance.startswith("xtie"):
             continue
         if titles.get(instance):
             lines += ["", f"* {titles[instance]}"]
@@ -69,9 +78,11 @@ def front_end():
             row = "+"
         row += " " + name
     lines += [row, "",
-              "* hold short; the meter reads its leakage",
-              "vshortmeter vhp shortp 0",
-              "xholdshort shortp vhn hold_short vdd 0 vx_short", "",
+              "* hold ties, each hold node to its own bus; the meters read their leakage",
+              "vtiemeterp vhp tiep_hold 0",
+              "xtiep tiep_hold busp tien tiep vdd 0 hold_tie",
+              "vtiemetern vhn tien_hold 0",
+              "xtien tien_hold busn tien tiep vdd 0 hold_tie", "",
               "* comparator input in reset, Vx pair at the first level",
               "vclock clock 0 0",
               "vvx vx 0 {vref/2}",
@@ -101,8 +112,9 @@ def controls(frames, long_join=()):
             else:
                 release = start + FRAME
             joins[group] += [(sample, 0), (sample + EDGE, 1), (release, 1), (release + EDGE, 0)]
-    lines = ["* controls as the controller drives them: reset in hold with the short closed, then",
-             "* each frame tracks for 312.5 ns and joins every group on the sampling edge",
+    lines = ["* controls as the controller drives them: reset in hold with the ties closed, then each",
+             "* frame tracks for 312.5 ns, puts every group's bottoms on ground from the sampling edge",
+             "* and releases them at cycles 5, 7, 8, 9 and 11",
              pwl("vtrack", "track", [(t, level) for t, level in track[1:]]),
              pwl("vsample", "sample", [(t, level) for t, level in track[1:]]),
              pwl("vshort", "hold_short", shorts)]
@@ -129,8 +141,9 @@ def header(title):
             ".include spice/hold_driver.spice",
             ".include spice/hold_switch_direct.spice",
             ".include spice/hold_switch_flipped.spice",
+            ".include spice/hold_tie.spice",
+            ".include spice/hold_flip_bus.spice",
             ".include spice/hold_array.spice",
-            ".include spice/vx_short.spice",
             ".include spice/comparator.spice", "",
             "* supplies from a ramp, so the bench starts from power-up; the inputs follow once it is up",
             "vsupply vdd 0 pwl(0 0 200n {vdd})",
@@ -179,22 +192,26 @@ def stress_lines(devices, figure, label, pairs, limit):
 def bench_instances():
     instances = [("xsamplep", "sampler", ["inp", "busp", "track", "vdd", "0"]),
                  ("xsamplen", "sampler", ["inn", "busn", "track", "vdd", "0"]),
-                 ("xdriver", "hold_driver", ["track", "sample"] + [f"join{g}" for g in range(6)]
-                  + "dtrackn dtrackp dsample dhold ftrackn ftrackp fref fhold".split()
-                  + [f"joinn{g}" for g in range(6)] + [f"joinp{g}" for g in range(6)] + ["vdd", "0"]),
-                 ("xholdshort", "vx_short", ["shortp", "vhn", "hold_short", "vdd", "0"])]
-    for side, bus, other, node in (("p", "busp", "inn", "vhp"), ("n", "busn", "inp", "vhn")):
+                 ("xdriver", "hold_driver", ["track", "sample", "hold_short"] + [f"join{g}" for g in range(6)]
+                  + "dtrackn dtrackp dsample ftrackn ftrackp fref hold".split()
+                  + [f"gnd{g}" for g in range(6)] + [f"gndb{g}" for g in range(6)]
+                  + "joinn joinp tien tiep vdd 0".split()),
+                 ("xflipbusp", "hold_flip_bus", ["inn", "flipp", "ftrackn", "ftrackp", "hold", "vdd", "0"]),
+                 ("xflipbusn", "hold_flip_bus", ["inp", "flipn", "ftrackn", "ftrackp", "hold", "vdd", "0"]),
+                 ("xtiep", "hold_tie", ["tiep_hold", "busp", "tien", "tiep", "vdd", "0"]),
+                 ("xtien", "hold_tie", ["tien_hold", "busn", "tien", "tiep", "vdd", "0"])]
+    for side, bus, node in (("p", "busp", "vhp"), ("n", "busn", "vhn")):
         for unit in range(UNITS):
             group = group_of(unit)
-            joins = [f"joinn{group}", f"joinp{group}"]
+            gates = [f"gnd{group}", f"gndb{group}", "joinn", "joinp"]
             if unit < UNITS // 2:
                 instances.append((f"xd{side}{unit}", "hold_switch_direct",
                                   [f"h{side}{unit}", f"b{side}{unit}", node, bus, "vdd", "0",
-                                   "dtrackn", "dtrackp", "dsample", "dhold"] + joins))
+                                   "dtrackn", "dtrackp", "dsample"] + gates))
             else:
                 instances.append((f"xf{side}{unit}", "hold_switch_flipped",
-                                  [f"h{side}{unit}", f"b{side}{unit}", node, other, "vref", "vdd", "0",
-                                   "ftrackn", "ftrackp", "fref", "fhold"] + joins))
+                                  [f"h{side}{unit}", f"b{side}{unit}", node, f"flip{side}", "vref", "vdd", "0",
+                                   "ftrackn", "ftrackp", "fref"] + gates))
     return instances
 
 
@@ -251,10 +268,13 @@ def hold_sampling():
              ("code 128", *code_inputs(128, inn=0.0)),
              ("code 196", *code_inputs(196, inn=0.2)),
              ("code 150", *code_inputs(150, inn=0.0)),
+             ("code 213", *code_inputs(213, inn=1.5 - (-1.5 + 213.5 * LSB))),
              ("full scale", 1.5, 0.0)]
     frames = len(cases)
     settle_frame = 2
-    lines = header("* Hold sampling testbench, both sides with samplers, hold units and the hold short")
+    cm_frames = (4, 5)
+    drift_frame = frames - 1
+    lines = header("* Hold sampling testbench, both sides with samplers, hold units and the hold ties")
     lines += ["* inputs through the 2 kOhm sources; frames 1 and 2 step an input by nearly full scale,",
               "* so their track phases show the settling"]
     for k, (label, inp, inn) in enumerate(cases):
@@ -263,24 +283,30 @@ def hold_sampling():
               f"vinn innsource 0 {inputs([c[2] for c in cases])}",
               "rinp inpsource inp 2k",
               "rinn innsource inn 2k", "",
-              f"* Frame {settle_frame} keeps every unit joined to the end, so its hold node has a settled value."]
+              f"* Frame {settle_frame} keeps every group on ground to the end, as test code 0 does, so its",
+              "* hold node has a settled value."]
     lines += controls(frames, long_join=(settle_frame,)) + [""] + front_end() + [""]
     lines += [".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7",
-              ".save v(vdd) v(vref) v(vhp) v(vhn) v(busp) v(busn) i(vshortmeter)"
-              " v(dsample) v(fref) v(dtrackn) v(dtrackp) v(ftrackn) v(ftrackp) v(dhold) v(fhold)"
-              " v(joinn0) v(joinp0) v(joinn5) v(joinp5)"
+              ".save v(vdd) v(vref) v(vhp) v(vhn) v(busp) v(busn) i(vtiemeterp) i(vtiemetern)"
+              " v(dsample) v(fref) v(dtrackn) v(dtrackp) v(ftrackn) v(ftrackp) v(hold) v(gnd0) v(gnd5)"
+              " v(joinn) v(joinp) v(tien) v(tiep)"
               + "".join(f" v(h{s}{u}) v(b{s}{u})" for s in "pn" for u in (0, 14)), ""]
     stop = RESET + frames * FRAME
+    decisions = " ".join(f"{t * 1e-9:g}" for t in DECISIONS)
     lines += [".control", f"tran 0.2n {stop:g}n 0 1n", "",
               "define larger(x, y) (x + y + abs(x - y))/2",
               "define smaller(x, y) (x + y - abs(x - y))/2",
               f"let lsb = {LSB:.6g}",
               "compose inplist values " + " ".join(f"{c[1]:g}" for c in cases),
               "compose innlist values " + " ".join(f"{c[2]:g}" for c in cases),
+              "* decision instants d7 to d0 from the sampling edge",
+              f"compose dlist values {decisions}",
               "let worsthold = 0", "let worstlast = 0", "let worsttrack = 0", "let worstcm = 0",
+              "let worstheldcm = 0", "let worstdrift = 0",
               "let sumx = 0", "let sumy = 0", "let sumxx = 0", "let sumxy = 0", "",
               "let k = 0", f"while k < {frames}",
               f"  let tstart = {RESET * 1e-9:g} + k*{FRAME * 1e-9:g}",
+              f"  let tsampling = tstart + {TRACK * 1e-9:g}",
               f"  let tsample = tstart + {(TRACK - 0.05) * 1e-9:g}",
               f"  let tdecision = tstart + {(TRACK + FIRST_DECISION) * 1e-9:g}",
               f"  let tlast = tstart + {(FRAME - 5) * 1e-9:g}",
@@ -294,7 +320,7 @@ def hold_sampling():
               "  let errp = (mtp0 - mbp0 - vinp) + (mtp14 - mbp14 - vrefnow + vinn)",
               "  let errn = (mtn0 - mbn0 - vinn) + (mtn14 - mbn14 - vrefnow + vinp)",
               "  let trackerror = abs(errp - errn)/2/lsb", "",
-              "  * held difference at the first decision and at the end of the frame",
+              "  * held difference 94 ns after the join and at the end of the frame",
               "  meas tran hpd find v(vhp) at=$&tdecision", "  meas tran hnd find v(vhn) at=$&tdecision",
               "  meas tran hpl find v(vhp) at=$&tlast", "  meas tran hnl find v(vhn) at=$&tlast",
               "  let held = (hpd - hnd - ideal)/lsb",
@@ -307,7 +333,21 @@ def hold_sampling():
               "  let worsttrack = larger(worsttrack, trackerror)",
               "  let worstcm = larger(worstcm, abs(cm))",
               "  let sumx = sumx + ideal", "  let sumy = sumy + hpd - hnd",
-              "  let sumxx = sumxx + ideal*ideal", "  let sumxy = sumxy + ideal*(hpd - hnd)",
+              "  let sumxx = sumxx + ideal*ideal", "  let sumxy = sumxy + ideal*(hpd - hnd)", "",
+              "  * held difference and common mode at each decision instant, d7 first",
+              "  let j = 0", "  while j < 8",
+              "    let tread = tsampling + dlist[j]",
+              "    meas tran dp find v(vhp) at=$&tread", "    meas tran dn find v(vhn) at=$&tread",
+              "    let diffmv = (dp - dn)*1000",
+              "    let cmmv = ((dp + dn)/2 - vrefnow/2)*1000",
+              "    let bit = 7 - j",
+              "    echo frame $&k d$&bit : held_difference_mv $&diffmv held_cm_mv $&cmmv",
+              "    if j = 0", "      let diff7 = dp - dn", "    end",
+              f"    if k = {drift_frame}",
+              "      let worstdrift = larger(worstdrift, abs(dp - dn - diff7)/lsb)", "    end",
+              f"    if k = {cm_frames[0]} | k = {cm_frames[1]}",
+              "      let worstheldcm = larger(worstheldcm, 2*abs(cmmv/1000)/lsb)", "    end",
+              "    let j = j + 1", "  end",
               "  let k = k + 1", "end", "",
               "* gain and offset of the held difference, and what is left after them",
               f"let gain = ({frames}*sumxy - sumx*sumy)/({frames}*sumxx - sumx*sumx)",
@@ -319,56 +359,78 @@ def hold_sampling():
               "  meas tran rpd find v(vhp) at=$&tdecision", "  meas tran rnd find v(vhn) at=$&tdecision",
               "  let worstresidual = larger(worstresidual, abs(rpd - rnd - gain*ideal - offset)/lsb)",
               "  let k = k + 1", "end", "",
-              "* break-before-make at the sampling edge of frame 1 and the track start of frame 2,",
-              "* each line timed where it crosses half the supply",
+              "* break-before-make at the sampling edge of frame 1, each line timed where it crosses half",
+              "* the supply: bottoms, then VREF switches and ties, then track gates, then bottom lines,",
+              "* then joins",
               f"let tedge = {(RESET + FRAME + TRACK - 0.1) * 1e-9:g}",
               f"meas tran vddnow find v(vdd) at={(RESET + FRAME) * 1e-9:g}",
               "let half = vddnow/2",
               "meas tran tsample when v(dsample)=$&half fall=1 td=$&tedge",
               "meas tran tref when v(fref)=$&half rise=1 td=$&tedge",
+              "meas tran ttien when v(tien)=$&half fall=1 td=$&tedge",
+              "meas tran ttiep when v(tiep)=$&half rise=1 td=$&tedge",
               "meas tran tdtn when v(dtrackn)=$&half fall=1 td=$&tedge",
               "meas tran tftn when v(ftrackn)=$&half fall=1 td=$&tedge",
               "meas tran tdtp when v(dtrackp)=$&half rise=1 td=$&tedge",
               "meas tran tftp when v(ftrackp)=$&half rise=1 td=$&tedge",
-              "meas tran tdh when v(dhold)=$&half rise=1 td=$&tedge",
-              "meas tran tfh when v(fhold)=$&half rise=1 td=$&tedge",
-              "meas tran tjn when v(joinn0)=$&half rise=1 td=$&tedge",
-              "meas tran tjp when v(joinp0)=$&half fall=1 td=$&tedge",
+              "meas tran tg0 when v(gnd0)=$&half rise=1 td=$&tedge",
+              "meas tran tg5 when v(gnd5)=$&half rise=1 td=$&tedge",
+              "meas tran thold when v(hold)=$&half rise=1 td=$&tedge",
+              "meas tran tjn when v(joinn)=$&half rise=1 td=$&tedge",
+              "meas tran tjp when v(joinp)=$&half fall=1 td=$&tedge",
               "let margin = tref - tsample",
-              "let margin = smaller(margin, smaller(tdtn, tftn) - tref)",
-              "let margin = smaller(margin, smaller(tdh, tfh) - larger(tdtp, tftp))",
-              "let margin = smaller(margin, smaller(tjn, tjp) - larger(tdh, tfh))",
+              "let opened = larger(tref, larger(ttien, ttiep))",
+              "let margin = smaller(margin, smaller(tdtn, tftn) - opened)",
+              "let grounded = larger(tg0, larger(tg5, thold))",
+              "let margin = smaller(margin, smaller(smaller(tg0, tg5), thold) - larger(tdtp, tftp))",
+              "let margin = smaller(margin, smaller(tjn, tjp) - grounded)",
               "let samplemargin = margin*1e9",
-              f"let tedge = {(RESET + 2 * FRAME - 0.1) * 1e-9:g}",
-              "meas tran ujn when v(joinn5)=$&half fall=1 td=$&tedge",
-              "meas tran ujp when v(joinp5)=$&half rise=1 td=$&tedge",
-              "meas tran udh when v(dhold)=$&half fall=1 td=$&tedge",
-              "meas tran ufh when v(fhold)=$&half fall=1 td=$&tedge",
+              "let tiedelay = (larger(ttien, ttiep) - tsample)*1e9", "",
+              f"* the start of tracking after frame {settle_frame}, whose groups all stayed on ground: joins and",
+              "* bottom lines open before any sample, VREF or track switch closes, joins before the ties,",
+              "* and each VREF switch before its track gate",
+              f"let tedge = {(RESET + (settle_frame + 1) * FRAME - 0.1) * 1e-9:g}",
+              "meas tran ujn when v(joinn)=$&half fall=1 td=$&tedge",
+              "meas tran ujp when v(joinp)=$&half rise=1 td=$&tedge",
+              "meas tran ug0 when v(gnd0)=$&half fall=1 td=$&tedge",
+              "meas tran ug5 when v(gnd5)=$&half fall=1 td=$&tedge",
+              "meas tran uhold when v(hold)=$&half fall=1 td=$&tedge",
               "meas tran usample when v(dsample)=$&half rise=1 td=$&tedge",
               "meas tran uref when v(fref)=$&half fall=1 td=$&tedge",
+              "meas tran utien when v(tien)=$&half rise=1 td=$&tedge",
+              "meas tran utiep when v(tiep)=$&half fall=1 td=$&tedge",
               "meas tran udtn when v(dtrackn)=$&half rise=1 td=$&tedge",
               "meas tran uftn when v(ftrackn)=$&half rise=1 td=$&tedge",
               "meas tran udtp when v(dtrackp)=$&half fall=1 td=$&tedge",
               "meas tran uftp when v(ftrackp)=$&half fall=1 td=$&tedge",
-              "let opened = larger(larger(ujn, ujp), larger(udh, ufh))",
+              "let opened = larger(larger(ujn, ujp), larger(larger(ug0, ug5), uhold))",
               "let margin = smaller(usample, uref) - opened",
+              "* a tie faces only the bare hold node once the join gates are open",
+              "let margin = smaller(margin, smaller(utien, utiep) - larger(ujn, ujp))",
               "let margin = smaller(margin, smaller(smaller(udtn, uftn), smaller(udtp, uftp)) - opened)",
               "let margin = smaller(margin, smaller(uftn, uftp) - uref)",
               "let trackmargin = margin*1e9", "",
-              "* hold node at the first decision against its settled value",
+              "* hold node 94 ns after the join against its settled value",
               f"let tstart = {(RESET + settle_frame * FRAME) * 1e-9:g}",
               f"let tdecision = tstart + {(TRACK + FIRST_DECISION) * 1e-9:g}",
               f"let tsettled = tstart + {(FRAME - 5) * 1e-9:g}",
               "meas tran spd find v(vhp) at=$&tdecision", "meas tran snd find v(vhn) at=$&tdecision",
               "meas tran sps find v(vhp) at=$&tsettled", "meas tran sns find v(vhn) at=$&tsettled",
               "let decisionsettle = abs(spd - snd - sps + sns)/lsb", "",
-              "* short leakage with the full-scale levels across it, after the last release",
-              f"let tstart = {(RESET + (frames - 1) * FRAME) * 1e-9:g}",
-              f"let tfrom = tstart + {(TRACK + RELEASES[-1] + 15) * 1e-9:g}",
-              f"let tto = tstart + {(FRAME - 5) * 1e-9:g}",
-              "meas tran leakage avg i(vshortmeter) from=$&tfrom to=$&tto",
-              "meas tran leakp find v(vhp) at=$&tto", "meas tran leakn find v(vhn) at=$&tto",
-              "let leakagena = abs(leakage)*1e9", "",
+              "* tie leakage after the last release, the larger half: with the full-scale levels (the row),",
+              "* and for code 150 with INN at 0 V, where the N side's tie has 0.62 V across it",
+              "let k = 0", f"while k < {frames}",
+              f"  let tstart = {RESET * 1e-9:g} + k*{FRAME * 1e-9:g}",
+              f"  let tfrom = tstart + {(TRACK + RELEASES[-1] + 15) * 1e-9:g}",
+              f"  let tto = tstart + {(FRAME - 5) * 1e-9:g}",
+              "  meas tran leakp avg i(vtiemeterp) from=$&tfrom to=$&tto",
+              "  meas tran leakn avg i(vtiemetern) from=$&tfrom to=$&tto",
+              "  let leakna = larger(abs(leakp), abs(leakn))*1e9",
+              f"  if k = {drift_frame}", "    let leakagena = leakna", "  end",
+              f"  if k = {cm_frames[0]}", "    let leakage150na = leakna", "  end",
+              "  let k = k + 1", "end",
+              f"let tto = {(RESET + (drift_frame + 1) * FRAME - 5) * 1e-9:g}",
+              "meas tran leakvp find v(vhp) at=$&tto", "meas tran leakvn find v(vhn) at=$&tto", "",
               "* lowest bus level once the supply is up",
               f"let settled = time ge {RESET * 1e-9:g}",
               "let busmin = vecmin(v(busp)*settled + 5*(1 - settled))",
@@ -380,13 +442,17 @@ def hold_sampling():
               "echo hold_gain_error_pct = $&gainerror",
               "echo hold_offset_lsb = $&offsetlsb",
               "echo hold_residual_lsb = $&worstresidual",
+              "echo hold_drift_lsb = $&worstdrift",
+              "echo held_cm_lsb = $&worstheldcm",
               "echo track_error_lsb = $&worsttrack",
               "echo first_decision_settle_lsb = $&decisionsettle",
-              "echo short_leakage_na = $&leakagena",
-              "echo short_leakage_vhp_v = $&leakp",
-              "echo short_leakage_vhn_v = $&leakn",
+              "echo tie_leakage_na = $&leakagena",
+              "echo tie_leakage_code150_na = $&leakage150na",
+              "echo tie_leakage_vhp_v = $&leakvp",
+              "echo tie_leakage_vhn_v = $&leakvn",
               "echo bus_min_v = $&busmin",
               "echo sampling_order_margin_ns = $&samplemargin",
+              "echo tie_open_after_bottoms_ns = $&tiedelay",
               "echo tracking_order_margin_ns = $&trackmargin",
               ".endc", "", ".end"]
     return lines

@@ -5,10 +5,21 @@ from pathlib import Path
 
 UNITS = 28
 UNIT_SIZE = 15.3
-# A direct top runs from its plate to its track gate beside the bus.
-DIRECT_TOP_WIRE = "5f"
-# The flipped units' VREF and join switches sit at the plate, so only a short stub is left. Every
-# fF here holds VREF instead of VREF minus the other input and shows as a gain error of the hold.
+# A flipped unit is larger than Cu by its share of the hold node's excess on the direct side: the
+# bare hold node, tied to its own bus while tracking, and the 14 direct tops' parasitic store the
+# own input, so the 14 flipped units must store VREF minus the other input on as much capacitance
+# again, or the held common mode follows the input's. See doc/notes/held-common-mode.md.
+FLIPPED_UNIT_SIZE = 15.433
+# A direct top runs from its plate to its track gate beside the bus, 5 fF in all. Part of that
+# route runs over the bottom plate of its partner, the flipped unit of the same group, so that
+# part stores INP - INN. It matches what each flipped top holds to ground (its VREF pfet, its join
+# gate), which stores VREF alone: with it the held gain went from -0.24% to -0.04% at tt and the
+# held common mode's VREF/2 * Cx/Ctot offset (+1.3 mV) went away.
+DIRECT_TOP_WIRE = "3.2f"
+DIRECT_TO_PARTNER_WIRE = "1.8f"
+# The flipped units' VREF and join switches sit at the plate, and the short stub left runs over
+# the unit's own bottom plate, so its capacitance stores VREF minus the other input like the unit
+# and not VREF alone, which would be a gain error of the hold and a common-mode offset.
 FLIPPED_TOP_WIRE = "1f"
 HOLD_WIRE = "8f"
 
@@ -39,14 +50,19 @@ def lines():
         out.append("")
         out.append(f"* {side.upper()} side units")
         for i in range(UNITS):
-            out.append(f"xc{side}{i} h{side}{i} b{side}{i} sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIZE} l={UNIT_SIZE}")
+            size = UNIT_SIZE if i < UNITS // 2 else FLIPPED_UNIT_SIZE
+            out.append(f"xc{side}{i} h{side}{i} b{side}{i} sky130_fd_pr__cap_mim_m3_1 w={size} l={size}")
 
     out.append("")
-    out.append("* wire-load estimates, unit tops")
+    out.append("* wire-load estimates, unit tops: direct tops to ground and to their partner's bottom")
+    out.append("* plate, flipped stubs to their own bottom plate")
     for side in ("p", "n"):
         for i in range(UNITS):
-            wire = DIRECT_TOP_WIRE if i < UNITS // 2 else FLIPPED_TOP_WIRE
-            out.append(f"cw{side}{i} h{side}{i} vss {wire}")
+            if i < UNITS // 2:
+                out.append(f"cw{side}{i} h{side}{i} vss {DIRECT_TOP_WIRE}")
+                out.append(f"cx{side}{i} h{side}{i} b{side}{i + UNITS // 2} {DIRECT_TO_PARTNER_WIRE}")
+            else:
+                out.append(f"cw{side}{i} h{side}{i} b{side}{i} {FLIPPED_TOP_WIRE}")
 
     out.append("")
     out.append("* wire-load estimates, hold nodes (replica of Vx)")

@@ -4,7 +4,8 @@ benches/kick_return.spice.
 
 Both load the comparator with the macro's own input nodes as they stand at the last decisions of
 codes 252 and 3: Vx with the extracted DAC array, two unit pairs joined and the other 26 parked,
-and the hold nodes with the hold array, its join group 5 joined and the other 26 units open. The
+and the hold nodes with the hold array, every unit joined, group 5's bottom plates on ground and
+the other 26 units released by their bottom plates. The
 switch gates sit at their conversion levels on the supply nets, except where a bench moves one.
 Ideal switches (no charge of their own) set the levels while the clock is low and open 3 ns before
 it rises, so the nodes float, as in the converter, when the comparator fires.
@@ -17,7 +18,7 @@ from write_conversion_bench import LSB, PERIOD, UNITS, VREF, worst
 ROOT = Path(__file__).resolve().parent.parent
 HIGH = 30.75  # the decks' clock: rise at 0, high until 31.25 ns, fall 0.5 ns
 JOINED_PAIRS = (0, 1)
-JOINED_HOLD = (13, 27)  # join group 5, the units left at the last two decisions
+JOINED_HOLD = (13, 27)  # hold group 5, the units whose bottoms stay on ground at the last two decisions
 CODES = (252, 3)
 
 
@@ -59,19 +60,20 @@ def nodes(leaving_pair):
     tops = [f"tp{i}" for i in range(UNITS)] + [f"tn{i}" for i in range(UNITS)]
     lines += ["xdac_array " + " ".join(tops) + " vxp vxn vss dac_array",
               "xvx_short vxp vxn vss vdd vss vx_short", "",
-              "* hold nodes: every unit in hold with its bottom plate at ground, group 5 joined; the",
-              "* track switches face a bus at VREF/2"]
+              "* hold nodes: every unit joined, group 5's bottom plates on ground and the other 26",
+              "* released with their bottoms floating; the track switches face a bus at VREF/2 and the",
+              "* flipped bottoms' bus sits on ground, as in hold"]
     for side, node in (("p", "vhp"), ("n", "vhn")):
         for unit in range(UNITS):
-            joined = unit in JOINED_HOLD
-            join = "vdd vss" if joined else "vss vdd"
+            ground = "vdd vss" if unit in JOINED_HOLD else "vss vdd"
             if unit < UNITS // 2:
-                lines.append(f"xhold_{side}{unit} h{side}{unit} b{side}{unit} {node} vmid vdd vss vss vdd vss vdd {join} hold_switch_direct")
+                lines.append(f"xhold_{side}{unit} h{side}{unit} b{side}{unit} {node} vmid vdd vss vss vdd vss {ground} vdd vss hold_switch_direct")
             else:
-                lines.append(f"xhold_{side}{unit} h{side}{unit} b{side}{unit} {node} vmid vref vdd vss vss vdd vdd vdd {join} hold_switch_flipped")
+                lines.append(f"xhold_{side}{unit} h{side}{unit} b{side}{unit} {node} vss vref vdd vss vss vdd vdd {ground} vdd vss hold_switch_flipped")
     holds = [f"h{side}{i}" for side in "pn" for i in range(UNITS)] + [f"b{side}{i}" for side in "pn" for i in range(UNITS)]
     lines += ["xhold_array " + " ".join(holds) + " vhp vhn vss hold_array",
-              "xhold_short vhp vhn vss vdd vss vx_short", "",
+              "xtie_p vhp vmid vss vdd vdd vss hold_tie",
+              "xtie_n vhn vmid vss vdd vdd vss hold_tie", "",
               "* comparator, latch and clocks as in spice/sar_adc.spice",
               "xclock_gate clk comp_en comp_clk cclk vdd vss clock_gate",
               "xcomparator vhp vhn vxp vxn comp_clk outp outn vdd vss comparator",
