@@ -24,7 +24,8 @@ RELEASES = tuple((cycle - 2) * PERIOD for cycle in RELEASE_CYCLES)
 # comparator's evaluation; the bench reads the held pair 1 ns before that edge.
 DECISION_CYCLES = (4, 6, 8, 9, 10, 11, 12, 13)
 DECISIONS = tuple((cycle - 2) * PERIOD - 1.0 for cycle in DECISION_CYCLES)
-CELLS = ("sampler", "hold_driver", "hold_switch_direct", "hold_switch_flipped", "hold_tie", "hold_flip_bus")
+CELLS = ("sampler", "hold_driver", "hold_switch_direct", "hold_switch_flipped", "hold_tie", "hold_flip_bus",
+         "comparator")
 
 
 def code_inputs(code, inn=None):
@@ -64,7 +65,7 @@ def front_end():
               "xdn0": "N side hold units, 0 to 13 direct, 14 to 27 flipped"}
     lines = []
     for instance, cell, nets in bench_instances():
-        if instance.startswith("xtie"):
+        if instance.startswith("xtie") or instance == "xcomparator":
             continue
         if titles.get(instance):
             lines += ["", f"* {titles[instance]}"]
@@ -199,7 +200,8 @@ def bench_instances():
                  ("xflipbusp", "hold_flip_bus", ["inn", "flipp", "ftrackn", "ftrackp", "hold", "vdd", "0"]),
                  ("xflipbusn", "hold_flip_bus", ["inp", "flipn", "ftrackn", "ftrackp", "hold", "vdd", "0"]),
                  ("xtiep", "hold_tie", ["tiep_hold", "busp", "tien", "tiep", "vdd", "0"]),
-                 ("xtien", "hold_tie", ["tien_hold", "busn", "tien", "tiep", "vdd", "0"])]
+                 ("xtien", "hold_tie", ["tien_hold", "busn", "tien", "tiep", "vdd", "0"]),
+                 ("xcomparator", "comparator", ["vhp", "vhn", "vx", "vx", "clock", "outp", "outn", "vdd", "0"])]
     for side, bus, node in (("p", "busp", "vhp"), ("n", "busn", "vhn")):
         for unit in range(UNITS):
             group = group_of(unit)
@@ -220,12 +222,14 @@ def sampler_stress(cells):
     ramp = [round(1.5 * k / (frames - 1), 4) for k in range(frames)]
     devices = flatten(cells, bench_instances())
     low_voltage = [d for d in devices if "01v8" in d[1]]
+    # The ties put each hold node, and with it the comparator's held pair, on its bus while tracking.
+    held_pair = [d for d in low_voltage if d[0].startswith("xcomparator.") and {"vhp", "vhn"} & set(d[2])]
     on_bus = [d for d in low_voltage
-              if d[0].startswith("xsample") or {"busp", "busn"} & set(d[2])]
-    elsewhere = [d for d in low_voltage if d not in on_bus]
+              if d[0].startswith("xsample") or {"busp", "busn"} & set(d[2])] + held_pair
+    elsewhere = [d for d in low_voltage if d not in on_bus and not d[0].startswith("xcomparator.")]
     high_voltage = [d for d in devices if "g5v0d10v5" in d[1]]
     pairs = {}
-    row = stress_lines(on_bus, "stress", "1.8 V devices of the samplers and on the buses", pairs, 1.98)
+    row = stress_lines(on_bus, "stress", "1.8 V devices of the samplers, on the buses and of the comparator's held pair", pairs, 1.98)
     rest = stress_lines(elsewhere, "stressrest", "other 1.8 V devices of the front end", pairs, 1.98)
     thick = stress_lines(high_voltage, "stress5", "5 V devices", pairs, 5.5)
     saved = sorted({n for pair in pairs for n in pair if n != "0"} | {"busp", "busn"})
