@@ -137,16 +137,21 @@ xjoin_n1 joinp joinen join_s1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487
 xjoin_n2 join_s1 hsb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xjoin_p1 joinp hsb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xjoin_p2 joinp joinen vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xjoinn_n joinn joinp vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* The join nfets open over a few ns at the start of tracking, so their channel charge goes to the
+* unit tops, which still sit on 0.5 pF each, and not to the bare hold node (about 50 fF): with a
+* fast edge it fell to -0.14 V at ff_hot for a hold node near 0 V before the tie closed.
+xjoinn_n joinn joinp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xjoinn_p joinn joinp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * hold ties, tien = NOR(hsb, joinn): closed while tracking and in reset
 * They open on the sampling edge, two gates after hold_short falls, beside the bottom plates and
 * before any track gate. At the start of tracking they close only once the join nfets are off,
 * so a hold node never reaches its bus while its tops are joined. Each tie is a 3 um
-* transmission gate, about 9 fF a line.
-xtien_n1 tien hsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtien_n2 tien joinn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* transmission gate, about 9 fF a line. The long pull-downs open the tie nfets over about a ns, so
+* their channel charge drains to the bus: with a fast edge it landed on the bare hold node (about
+* 50 fF), which fell to -0.15 V at ff_hot for an input near 0 V.
+xtien_n1 tien hsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtien_n2 tien joinn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtien_p1 tien_s1 hsb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtien_p2 tien joinn tien_s1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtiep_n tiep tien vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
