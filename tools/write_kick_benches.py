@@ -92,10 +92,15 @@ def precharge(closed):
              f"vpre pre 0 pwl({' '.join(points)})"]
     targets = {"vxp_s": ["vxp"] + [f"tp{i}" for i in JOINED_PAIRS],
                "vxn_s": ["vxn"] + [f"tn{i}" for i in JOINED_PAIRS],
-               "vhp_s": ["vhp"] + [f"hp{i}" for i in JOINED_HOLD],
-               "vhn_s": ["vhn"] + [f"hn{i}" for i in JOINED_HOLD]}
+               "vhp_s": ["vhp"] + [f"hp{i}" for i in range(UNITS)],
+               "vhn_s": ["vhn"] + [f"hn{i}" for i in range(UNITS)]}
     for source, nets in targets.items():
         lines += [f"s{net} {source} {net} pre 0 level_switch" for net in nets]
+    # Every hold top stays joined, so each is set with the hold node. The released units' bottoms
+    # float in series with their tops, which the level switches move by up to 1.46 V between
+    # codes; they sit on ground while the levels are set, as a bottom does when its group leaves.
+    released = [f"b{side}{unit}" for side in "pn" for unit in range(UNITS) if unit not in JOINED_HOLD]
+    lines += [f"s{net} vss {net} pre 0 level_switch" for net in released]
     return lines
 
 
@@ -207,7 +212,9 @@ def kick_return():
               ".option method=gear", "",
               ".control",
               "* The transient runs here and not from a .tran card, which batch mode would run a second time.",
-              f"tran 0.1n {(firing[-1] + 1) * PERIOD + 5}n"]
+              "* The step is held to 50 ps: with every hold top joined at ff_hot, the level switches' step",
+              "* into code 3 otherwise stopped the run with a time step too small.",
+              f"tran 0.1n {(firing[-1] + 1) * PERIOD + 5}n 0 0.05n"]
     names = []
     for n, (code, sign, fire) in zip(firing, cases):
         tag = f"{code}_{'up' if sign > 0 else 'down'}_{'fire' if fire else 'reset'}"
