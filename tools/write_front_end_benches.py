@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Type out the front-end testbenches benches/sampler_stress.spice and benches/hold_sampling.spice."""
+"""Type out the front-end testbenches benches/sampler_stress.spice and benches/hold_sampling.spice,
+and the stress bench's device list."""
 
 import re
 from pathlib import Path
@@ -17,6 +18,7 @@ INPUTS_UP = 400.0
 EDGE = 0.2
 RELEASES = (125.0, 250.0, 375.0, 500.0, 625.0)
 CELLS = ("sampler", "hold_driver", "hold_switch_direct", "hold_switch_flipped", "vx_short")
+DEVICES = "benches/sampler_stress_devices.txt"
 
 
 def code_inputs(code, inn=None):
@@ -27,29 +29,31 @@ def code_inputs(code, inn=None):
     return round(0.75 + difference / 2, 5), round(0.75 - difference / 2, 5)
 
 
+def read_cell(name):
+    """Ports and MOSFETs (name, model, drain, gate, source, bulk) of one cell."""
+    text = (ROOT / "spice" / f"{name}.spice").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    ports, devices = None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "xX" and len(words) > 5 and "fet" in words[5]:
+            devices.append((words[0], words[5], *words[1:5]))
+    if ports is None:
+        raise SystemExit(f"no .subckt in spice/{name}.spice")
+    return ports, devices
+
+
 def read_cells():
-    """Ports and MOSFETs (name, model, drain, gate, source, bulk) of every front-end cell."""
-    cells = {}
-    for name in CELLS:
-        text = (ROOT / "spice" / f"{name}.spice").read_text()
-        text = re.sub(r"\n\+", " ", text)
-        ports, devices = None, []
-        for line in text.splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                ports = words[2:]
-            elif words[0][0] in "xX" and len(words) > 5 and "fet" in words[5]:
-                devices.append((words[0], words[5], *words[1:5]))
-        if ports is None:
-            raise SystemExit(f"no .subckt in spice/{name}.spice")
-        cells[name] = (ports, devices)
-    return cells
+    """Ports and MOSFETs of every front-end cell."""
+    return {name: read_cell(name) for name in CELLS}
 
 
-def front_end():
-    """Instances shared by both benches: samplers, driver, 56 units, arrays, short, comparator."""
+def front_end(ties=False):
+    """Instances shared by both benches: samplers, driver, 56 units, arrays, short or ties, comparator."""
     titles = {"xsamplep": "samplers", "xdriver": "shared hold driver",
               "xdp0": "P side hold units, 0 to 13 direct, 14 to 27 flipped",
               "xdn0": "N side hold units, 0 to 13 direct, 14 to 27 flipped"}
@@ -68,11 +72,16 @@ def front_end():
             lines.append(row)
             row = "+"
         row += " " + name
-    lines += [row, "",
-              "* hold short; the meter reads its leakage",
-              "vshortmeter vhp shortp 0",
-              "xholdshort shortp vhn hold_short vdd 0 vx_short", "",
-              "* comparator input in reset, Vx pair at the first level",
+    lines += [row, ""]
+    if ties:
+        lines += ["* hold ties; vx_short cells stand in for the hold path's own, which hold each bare",
+                  "* hold node and the comparator's held pair at their own bus while tracking",
+                  *(" ".join([name, *nets, cell]) for name, cell, nets in hold_ties()), ""]
+    else:
+        lines += ["* hold short; the meter reads its leakage",
+                  "vshortmeter vhp shortp 0",
+                  "xholdshort shortp vhn hold_short vdd 0 vx_short", ""]
+    lines += ["* comparator input in reset, Vx pair at the first level",
               "vclock clock 0 0",
               "vvx vx 0 {vref/2}",
               "xcomparator vhp vhn vx vx clock outp outn vdd 0 comparator"]
@@ -149,31 +158,9 @@ def flatten(cells, instances):
     return flat
 
 
-def stress_lines(devices, figure, label, pairs, limit):
-    """Worst terminal-pair voltage of each device, listed, and the worst of the list as the figure."""
-    def volt(node):
-        return "0" if node == "0" else f"v({node})"
-
-    out = [f"* {label}", f"let {figure} = 0"]
-    for name, model, nodes in devices:
-        out.append(f"* {name} {model} d={nodes[0]} g={nodes[1]} s={nodes[2]} b={nodes[3]}")
-        keys = []
-        for i in range(4):
-            for j in range(i + 1, 4):
-                a, b = sorted((nodes[i], nodes[j]))
-                if a == b:
-                    continue
-                if (a, b) not in pairs:
-                    pairs[(a, b)] = f"pair{len(pairs)}"
-                    out.append(f"let {pairs[(a, b)]} = vecmax(abs({volt(a)} - {volt(b)}))")
-                keys.append(pairs[(a, b)])
-        out.append("let device = 0")
-        out += [f"let device = larger(device, {key})" for key in keys]
-        out.append(f"if device > {limit}")
-        out.append(f"  echo over {limit} V: {name} $&device")
-        out.append("end")
-        out.append(f"let {figure} = larger({figure}, device)")
-    return out
+def hold_ties():
+    return [("xtiep", "vx_short", ["busp", "vhp", "hold_short", "vdd", "0"]),
+            ("xtien", "vx_short", ["busn", "vhn", "hold_short", "vdd", "0"])]
 
 
 def bench_instances():
@@ -198,20 +185,31 @@ def bench_instances():
     return instances
 
 
-def sampler_stress(cells):
+def stress_devices(cells):
+    """Every judged MOSFET of the stress bench with its group: row, front_end or thick."""
+    instances = [i for i in bench_instances() if i[0] != "xholdshort"] + hold_ties()
+    devices = flatten(cells, instances)
+    ports, comparator = read_cell("comparator")
+    held_pair = [d for d in comparator if d[3] in ("inp", "inn")]
+    devices += flatten({"comparator": (ports, held_pair)},
+                       [("xcomparator", "comparator", "vhp vhn vx vx clock outp outn vdd 0".split())])
+    rows = []
+    for name, model, nodes in devices:
+        if "g5v0d10v5" in model:
+            group = "thick"
+        elif (name.startswith(("xsample", "xcomparator"))
+              or {"busp", "busn"} & set(nodes)):
+            group = "row"
+        else:
+            group = "front_end"
+        rows.append((group, name, model, *nodes))
+    return rows
+
+
+def sampler_stress(devices):
     frames = 9
     ramp = [round(1.5 * k / (frames - 1), 4) for k in range(frames)]
-    devices = flatten(cells, bench_instances())
-    low_voltage = [d for d in devices if "01v8" in d[1]]
-    on_bus = [d for d in low_voltage
-              if d[0].startswith("xsample") or {"busp", "busn"} & set(d[2])]
-    elsewhere = [d for d in low_voltage if d not in on_bus]
-    high_voltage = [d for d in devices if "g5v0d10v5" in d[1]]
-    pairs = {}
-    row = stress_lines(on_bus, "stress", "1.8 V devices of the samplers and on the buses", pairs, 1.98)
-    rest = stress_lines(elsewhere, "stressrest", "other 1.8 V devices of the front end", pairs, 1.98)
-    thick = stress_lines(high_voltage, "stress5", "5 V devices", pairs, 5.5)
-    saved = sorted({n for pair in pairs for n in pair if n != "0"} | {"busp", "busn"})
+    saved = sorted({n for d in devices for n in d[3:] if n != "0"} | {"busp", "busn"})
 
     lines = header("* Sampler stress testbench, both inputs ramped 0 to VREF under the real hold units")
     lines += ["* inputs through the 2 kOhm sources, one level a frame",
@@ -219,7 +217,7 @@ def sampler_stress(cells):
               f"vinn innsource 0 {inputs(ramp[::-1])}",
               "rinp inpsource inp 2k",
               "rinn innsource inn 2k", ""]
-    lines += controls(frames) + [""] + front_end() + [""]
+    lines += controls(frames) + [""] + front_end(ties=True) + [""]
     lines.append(".options method=gear reltol=1e-4")
     row_text = ".save"
     for node in saved:
@@ -230,16 +228,56 @@ def sampler_stress(cells):
     lines.append(row_text)
     stop = RESET + frames * FRAME
     lines += ["", ".control", f"tran 0.1n {stop:g}n 0 0.5n",
-              "define larger(x, y) (x + y + abs(x - y))/2", ""]
-    lines += row + [""] + rest + [""] + thick + [""]
-    lines += ["* lowest bus level once the supply is up",
+              "define larger(x, y) (x + y + abs(x - y))/2", "",
+              "* device list, found on the source path as the includes are",
+              "let count = 0",
+              "foreach directory $sourcepath",
+              "  if count = 0",
+              f"    let count = `cat $directory/{DEVICES} 2> /dev/null | grep -c -v '^#'`",
+              f"    set listing = $directory/{DEVICES}",
+              "  end",
+              "end",
+              "if count = 0",
+              f"  echo error: {DEVICES} not found",
+              "  quit 1",
+              "end", "",
+              "* worst terminal pair of each device, gate to bulk included",
+              "let ground = 0*time",
+              "let row = 0",
+              "let front_end = 0",
+              "let thick = 0",
+              "let limit_row = 1.98",
+              "let limit_front_end = 1.98",
+              "let limit_thick = 5.5",
+              "let line = 1",
+              "while line <= count",
+              "  set device = ( `grep -v '^#' $listing | head -n $&line | tail -n 1` )",
+              "  set group = $device[1]",
+              "  set drain = $device[4]",
+              "  set gate = $device[5]",
+              "  set source = $device[6]",
+              "  set bulk = $device[7]",
+              "  let worst = vecmax(abs(v($drain) - v($gate)))",
+              "  let worst = larger(worst, vecmax(abs(v($drain) - v($source))))",
+              "  let worst = larger(worst, vecmax(abs(v($drain) - v($bulk))))",
+              "  let worst = larger(worst, vecmax(abs(v($gate) - v($source))))",
+              "  let worst = larger(worst, vecmax(abs(v($gate) - v($bulk))))",
+              "  let worst = larger(worst, vecmax(abs(v($source) - v($bulk))))",
+              "  let limit = limit_$group",
+              "  if worst > limit",
+              "    echo over $&limit V: $device[2] $&worst",
+              "  end",
+              "  let $group = larger($group, worst)",
+              "  let line = line + 1",
+              "end", "",
+              "* lowest bus level once the supply is up",
               f"let settled = time ge {RESET * 1e-9:g}",
               "let busmin = vecmin(v(busp)*settled + 5*(1 - settled))",
               "let busnmin = vecmin(v(busn)*settled + 5*(1 - settled))",
               "if busnmin < busmin", "  let busmin = busnmin", "end", "",
-              "echo stress_max_v = $&stress",
-              "echo stress_front_end_max_v = $&stressrest",
-              "echo stress_max_5v_v = $&stress5",
+              "echo stress_max_v = $&row",
+              "echo stress_front_end_max_v = $&front_end",
+              "echo stress_max_5v_v = $&thick",
               "echo bus_min_v = $&busmin",
               ".endc", "", ".end"]
     return lines
@@ -393,8 +431,12 @@ def hold_sampling():
 
 
 def main():
-    cells = read_cells()
-    (ROOT / "benches" / "sampler_stress.spice").write_text("\n".join(sampler_stress(cells)) + "\n")
+    devices = stress_devices(read_cells())
+    listing = ["# Generated by tools/write_front_end_benches.py, do not edit by hand.",
+               "# Devices judged by benches/sampler_stress.spice: group, name, model, drain, gate, source, bulk."]
+    listing += [" ".join("ground" if word == "0" else word for word in d) for d in devices]
+    (ROOT / DEVICES).write_text("\n".join(listing) + "\n")
+    (ROOT / "benches" / "sampler_stress.spice").write_text("\n".join(sampler_stress(devices)) + "\n")
     (ROOT / "benches" / "hold_sampling.spice").write_text("\n".join(hold_sampling()) + "\n")
 
 
