@@ -138,9 +138,10 @@ xcomparator vhp vhn vx vx clock outp outn vdd 0 comparator
 + v(xdriver.join4_s1) v(xdriver.join5_s1) v(xdriver.joinen) v(xdriver.joinen_s1) v(xdriver.refon)
 + v(xdriver.sample_s1) v(xdriver.sampleb) v(xdriver.trackb) v(xdriver.trackgo_s1)
 + v(xdriver.trackgob) v(xsamplen.base) v(xsamplen.boost) v(xsamplen.d1) v(xsamplen.d2)
-+ v(xsamplen.d3) v(xsamplen.d4) v(xsamplen.gate) v(xsamplen.trackb) v(xsamplep.base)
-+ v(xsamplep.boost) v(xsamplep.d1) v(xsamplep.d2) v(xsamplep.d3) v(xsamplep.d4) v(xsamplep.gate)
-+ v(xsamplep.trackb) v(xtien.enb) v(xtien.gn) v(xtiep.enb) v(xtiep.gn)
++ v(xsamplen.d3) v(xsamplen.d4) v(xsamplen.gate) v(xsamplen.keep) v(xsamplen.lift)
++ v(xsamplen.lift_s) v(xsamplen.trackb) v(xsamplep.base) v(xsamplep.boost) v(xsamplep.d1)
++ v(xsamplep.d2) v(xsamplep.d3) v(xsamplep.d4) v(xsamplep.gate) v(xsamplep.keep) v(xsamplep.lift)
++ v(xsamplep.lift_s) v(xsamplep.trackb) v(xtien.enb) v(xtien.gn) v(xtiep.enb) v(xtiep.gn)
 
 .control
 tran 0.1n 10500n 0 0.5n
