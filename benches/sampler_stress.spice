@@ -148,10 +148,9 @@ xcomparator vhp vhn vx vx clock outp outn vdd 0 comparator
 + v(xdriver.rel2_s1) v(xdriver.rel3) v(xdriver.rel3_s1) v(xdriver.rel4) v(xdriver.rel4_s1)
 + v(xdriver.rel5) v(xdriver.rel5_s1) v(xdriver.sample_s1) v(xdriver.sampleb) v(xdriver.tien_s1)
 + v(xdriver.trackb) v(xdriver.trackgo_s1) v(xdriver.trackgob) v(xsamplen.base) v(xsamplen.boost)
-+ v(xsamplen.d1) v(xsamplen.d2) v(xsamplen.d3) v(xsamplen.d4) v(xsamplen.gate) v(xsamplen.keep)
-+ v(xsamplen.lift) v(xsamplen.lift_s) v(xsamplen.trackb) v(xsamplep.base) v(xsamplep.boost)
-+ v(xsamplep.d1) v(xsamplep.d2) v(xsamplep.d3) v(xsamplep.d4) v(xsamplep.gate) v(xsamplep.keep)
-+ v(xsamplep.lift) v(xsamplep.lift_s) v(xsamplep.trackb)
++ v(xsamplen.d1) v(xsamplen.d2) v(xsamplen.d3) v(xsamplen.d4) v(xsamplen.gate) v(xsamplen.trackb)
++ v(xsamplep.base) v(xsamplep.boost) v(xsamplep.d1) v(xsamplep.d2) v(xsamplep.d3) v(xsamplep.d4)
++ v(xsamplep.gate) v(xsamplep.trackb)
 
 .control
 tran 0.1n 10500n 0 0.5n

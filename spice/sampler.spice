@@ -43,24 +43,9 @@ xinput base gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 xmain vbus gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bus keeper
-* Ties the bus back to the input in hold. Its gate ramps up through a weak pull-up while the main
-* switch turns off, so the keeper's channel takes up the switch's channel charge as it is released
-* and the bus stays above ground with the input at 0 V.
-xkeepup keep d4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeepdown keep d4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkeep vbus keep vin vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* bus lift, NAND(track, gate)
-* The track nfets on the bus and on the input release their channel charge when they open. The
-* lift node rises slowly from the sampling edge, and the dummy takes up about that charge over the
-* same few ns. The lift falls only once the main switch is on at the start of tracking, so the
-* dummy's own release lands on a driven bus. A faster lift raises the bus before the track gates
-* open, which the floating unit plates carry into the held charge.
-xliftup1 lift track vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xliftup2 lift gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xliftdown1 lift track lift_s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xliftdown2 lift_s gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcancel vbus lift vbus vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Ties the bus back to the input in hold. Otherwise the main switch's turn-off charge leaves the
+* floating bus below ground for the whole hold phase when the input sits near 0 V.
+xkeep vbus trackb vin vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * track bus
 * 0.8 pF, about 6% of the track load, holds the bus within 0.1 V of ground when the 14 track
