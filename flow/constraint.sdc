@@ -47,10 +47,22 @@ set_input_delay -clock clk -min 0 [get_ports {rst_n test force_code[*]}]
 # share's settling, which has about 27 ns at ss_cold. The controls must settle within 3 ns of
 # the falling edge, which against the next falling edge is an output delay of the period less
 # 3 ns. A control that moved sooner than 0.25 ns would race the comparator's reset harder than
-# the benches showed, so 0.25 ns is the hold bound.
-set controls [get_ports {track sample hold_short comp_en vx_short up[*] dn[*] sh[*] join_group[*]}]
-set_output_delay -clock clk -clock_fall -max [expr {$period - 3.0}] $controls
-set_output_delay -clock clk -clock_fall -min -0.25 $controls
+# the benches showed, so 0.25 ns is the hold bound of comp_en and vx_short.
+set unit_controls [get_ports {up[*] dn[*] sh[*]}]
+set hold_controls [get_ports {track sample hold_short join_group[*]}]
+set other_controls [get_ports {comp_en vx_short}]
+set_output_delay -clock clk -clock_fall -max [expr {$period - 3.0}] [concat $unit_controls $hold_controls $other_controls]
+set_output_delay -clock clk -clock_fall -min -0.25 $other_controls
+
+# arrival window of the unit and hold controls
+# Each dac_driver closes its Vx gates more slowly than it opens them, by more than the spread of
+# these controls, so that no unit joins Vx before another has left. The upper bound is the one
+# above. The lower bound is checked at the fast corner, where the controls arrive about three
+# times sooner than at the slow one: 0.6 ns there stands for about 1.9 ns at the slow corner,
+# so a control that left its register well ahead of the rest fails hold. The routed controller
+# meets it with no hold buffer on these paths, and the flow bench prints the spread at the slow
+# corner.
+set_output_delay -clock clk -clock_fall -min -0.6 [concat $unit_controls $hold_controls]
 
 # macro outputs
 # The SoC takes CODE, DONE and DEC on CLK rising, half a period after they move, and 10 ns of

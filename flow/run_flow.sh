@@ -138,6 +138,12 @@ setup_slow=$(figure setup_slack "$signoff/timing_slow.log")
 hold_slow=$(figure hold_slack "$signoff/timing_slow.log")
 setup_fast=$(figure setup_slack "$signoff/timing_fast.log")
 hold_fast=$(figure hold_slack "$signoff/timing_fast.log")
+arrival_min_slow=$(figure control_arrival_min "$signoff/timing_slow.log")
+arrival_max_slow=$(figure control_arrival_max "$signoff/timing_slow.log")
+spread_slow=$(figure control_spread "$signoff/timing_slow.log")
+arrival_min_fast=$(figure control_arrival_min "$signoff/timing_fast.log")
+arrival_max_fast=$(figure control_arrival_max "$signoff/timing_fast.log")
+spread_fast=$(figure control_spread "$signoff/timing_fast.log")
 power=$(awk -v watts="$power_watts" 'BEGIN { printf "%.3f", watts * 1e6 }')
 
 echo "note: the routed block was built $built; $cell_count cells, $cell_area um2 in a $core_area um2 core"
@@ -149,3 +155,9 @@ echo "hold_slack_slow_ns = $hold_slow"
 echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_fast_ns = $hold_fast"
 echo "logic_power_uw = $power"
+echo "control_arrival_min_slow_ns = $arrival_min_slow"
+echo "control_arrival_max_slow_ns = $arrival_max_slow"
+echo "control_spread_slow_ns = $spread_slow"
+echo "control_arrival_min_fast_ns = $arrival_min_fast"
+echo "control_arrival_max_fast_ns = $arrival_max_fast"
+echo "control_spread_fast_ns = $spread_fast"
