@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Type out the converter decks: benches/conversion.spice (eight fixed inputs after a supply ramp),
-benches/dac_levels.spice (test-mode levels read while the comparator is in reset) and
-benches/dac_share.spice (trial levels on the worst share paths) and benches/tester_view_CODE.spice
-(a forced code's transition found from the comparator's last decision, as a tester finds it)."""
+benches/dac_levels.spice (test-mode levels read while the comparator is in reset),
+benches/dac_share.spice (trial levels on the worst share paths) with its copy on skewed controls
+benches/dac_share_skewed.spice, and benches/tester_view_CODE.spice (a forced code's transition found
+from the comparator's last decision, as a tester finds it)."""
 
 from pathlib import Path
 
@@ -96,10 +97,10 @@ def deck(title, frames, stimulus, core, saved, measures, report, includes=("spic
     return "\n".join(lines) + "\n"
 
 
-def controller(test, force_bits):
+def controller(test, force_bits, name="controller", extra=()):
     """The controller runs on the macro's delayed clock cclk."""
     inputs = dict(zip(controller_inputs(), ["cclk", "rst_n", test, *force_bits, "dec"]))
-    return "xcontroller " + " ".join([*inputs.values(), *controller_outputs()]) + " controller"
+    return "xcontroller " + " ".join([*inputs.values(), *controller_outputs(), *extra]) + f" {name}"
 
 
 def worst(names, target):
@@ -184,52 +185,66 @@ def decision_time(cycle):
     return (cycle + 3) * PERIOD - PERIOD / 2
 
 
-def ideal_trials(code):
+def ideal_trials(code, label):
     """ngspice lines for the P-side trial level at each decision of a code's path, with Cp/Cu as
-    cp_cu_CODE, from charge conservation: V = [(C/2)(V + endpoint) + Cp V] / (C + Cp)."""
-    lines = [f"let trial_{code}_4 = {VREF / 2}", f"let low_{code} = 0", f"let high_{code} = {VREF}"]
+    cp_cu_LABEL, from charge conservation: V = [(C/2)(V + endpoint) + Cp V] / (C + Cp)."""
+    lines = [f"let trial_{label}_4 = {VREF / 2}", f"let low_{label} = 0", f"let high_{label} = {VREF}"]
     for index, (cycle, following) in enumerate(zip(DECISION_CYCLES, DECISION_CYCLES[1:])):
         taken = (code >> (7 - index)) & 1
-        trial, units = f"trial_{code}_{cycle}", SHARE_UNITS[following]
-        lines += [f"let endpoint_{code}_{cycle} = {'high' if taken else 'low'}_{code}",
-                  f"let {'low' if taken else 'high'}_{code} = {trial}",
-                  f"let trial_{code}_{following} = ({units // 2} * ({trial} + endpoint_{code}_{cycle}) "
-                  f"+ cp_cu_{code} * {trial}) / ({units} + cp_cu_{code})"]
+        trial, units = f"trial_{label}_{cycle}", SHARE_UNITS[following]
+        lines += [f"let endpoint_{label}_{cycle} = {'high' if taken else 'low'}_{label}",
+                  f"let {'low' if taken else 'high'}_{label} = {trial}",
+                  f"let trial_{label}_{following} = ({units // 2} * ({trial} + endpoint_{label}_{cycle}) "
+                  f"+ cp_cu_{label} * {trial}) / ({units} + cp_cu_{label})"]
     return lines
 
 
-def share():
+def share(skewed=False):
     """The DAC half of the macro converting the worst share paths; the trial level at each decision
-    instant is judged against the level that charge conservation gives with the Vx parasitic."""
-    stimulus = hold_nodes([-VREF + (code + 0.5) * LSB for code in SHARE_CODES])
-    core = ["* DAC half of the macro, as in spice/sar_adc.spice", *dac_half(), controller("vss", ["vss"] * 8)]
+    instant is judged against the level that charge conservation gives with the Vx parasitic. The
+    skewed deck runs the paths twice on the skewed controller: joins early and releases late, then
+    every control at its latest arrival."""
+    frames = ([(code, f"{code}_order") for code in SHARE_CODES] + [(code, f"{code}_late") for code in SHARE_CODES]
+              if skewed else [(code, str(code)) for code in SHARE_CODES])
+    stimulus = hold_nodes([-VREF + (code + 0.5) * LSB for code, _ in frames])
+    core = ["* DAC half of the macro, as in spice/sar_adc.spice", *dac_half()]
+    if skewed:
+        switch = FIRST_FRAME + len(SHARE_CODES) * FRAME + PERIOD / 2
+        stimulus += ["* every control at its latest arrival from the third frame, switched while CLK is high",
+                     f"vlate late 0 pwl(0 0 {switch}n 0 {switch + 0.5}n {{vdd}})"]
+        core.append(controller("vss", ["vss"] * 8, "controller_skewed", ["late"]))
+    else:
+        core.append(controller("vss", ["vss"] * 8))
     measures, report, errors = [], [], []
-    for frame, code in enumerate(SHARE_CODES):
+    for frame, (code, label) in enumerate(frames):
         begin = FIRST_FRAME + frame * FRAME
-        measures += [f"meas tran first_{code} find v(vxp) at={begin + SAMPLING}n",
-                     f"meas tran first_n_{code} find v(vxn) at={begin + SAMPLING}n"]
+        measures += [f"meas tran first_{label} find v(vxp) at={begin + SAMPLING}n",
+                     f"meas tran first_n_{label} find v(vxn) at={begin + SAMPLING}n"]
         for cycle in DECISION_CYCLES:
             at = begin + decision_time(cycle) - 0.3
-            measures += [f"meas tran vxp_{code}_{cycle} find v(vxp) at={at}n",
-                         f"meas tran vxn_{code}_{cycle} find v(vxn) at={at}n"]
-            report.append(f"let vx_{code}_{cycle} = vxp_{code}_{cycle} - vxn_{code}_{cycle}")
+            measures += [f"meas tran vxp_{label}_{cycle} find v(vxp) at={at}n",
+                         f"meas tran vxn_{label}_{cycle} find v(vxn) at={at}n"]
+            report.append(f"let vx_{label}_{cycle} = vxp_{label}_{cycle} - vxn_{label}_{cycle}")
         first_bit = (code >> 7) & 1
         report += ["* Cp/Cu from the first share, which joins 7 units at VREF/2 with 7 at the d7 rail",
-                   f"let share_p_{code} = (vx_{code}_6 + {VREF}) / 2",
-                   f"let cp_cu_{code} = (14 * share_p_{code} - 7 * {VREF / 2 + first_bit * VREF}) / ({VREF / 2} - share_p_{code})",
-                   *ideal_trials(code)]
+                   f"let share_p_{label} = (vx_{label}_6 + {VREF}) / 2",
+                   f"let cp_cu_{label} = (14 * share_p_{label} - 7 * {VREF / 2 + first_bit * VREF}) / ({VREF / 2} - share_p_{label})",
+                   *ideal_trials(code, label)]
         for cycle in DECISION_CYCLES[2:]:
-            report.append(f"let error_{code}_{cycle} = abs(vx_{code}_{cycle} - (2 * trial_{code}_{cycle} - {VREF})) / {LSB}")
-            errors.append(f"error_{code}_{cycle}")
-        report.append(f"let first_error_{code} = abs((first_{code} + first_n_{code}) / 2 - {VREF / 2}) / {LSB}")
+            report.append(f"let error_{label}_{cycle} = abs(vx_{label}_{cycle} - (2 * trial_{label}_{cycle} - {VREF})) / {LSB}")
+            errors.append(f"error_{label}_{cycle}")
+        report.append(f"let first_error_{label} = abs((first_{label} + first_n_{label}) / 2 - {VREF / 2}) / {LSB}")
     report += worst(errors, "trial_error_lsb")
-    report += worst([f"first_error_{code}" for code in SHARE_CODES], "first_level_lsb")
-    for code in SHARE_CODES:
-        report.append("print " + " ".join(f"error_{code}_{cycle}" for cycle in DECISION_CYCLES[2:]) + f" cp_cu_{code}")
+    report += worst([f"first_error_{label}" for _, label in frames], "first_level_lsb")
+    for _, label in frames:
+        report.append("print " + " ".join(f"error_{label}_{cycle}" for cycle in DECISION_CYCLES[2:]) + f" cp_cu_{label}")
     report.append("print trial_error_lsb first_level_lsb")
     saved = ["v(vxp)", "v(vxn)", "v(dec)", "v(done)"]
-    return deck("SAR ADC share paths of the DAC half on transistors", len(SHARE_CODES), stimulus, core, saved, measures,
-                report, ("benches/controller.spice",))
+    title = "SAR ADC share paths of the DAC half on transistors"
+    if skewed:
+        title += ", with the controls skewed over the controller's arrival window"
+    controller_deck = "benches/controller_skewed.spice" if skewed else "benches/controller.spice"
+    return deck(title, len(frames), stimulus, core, saved, measures, report, (controller_deck,))
 
 
 def dac_levels():
@@ -335,6 +350,7 @@ if __name__ == "__main__":
     (ROOT / "benches/conversion.spice").write_text(conversion())
     (ROOT / "benches/dac_levels.spice").write_text(dac_levels())
     (ROOT / "benches/dac_share.spice").write_text(share())
+    (ROOT / "benches/dac_share_skewed.spice").write_text(share(skewed=True))
     for code in TESTER_CODES:
         (ROOT / f"benches/tester_view_{code}.spice").write_text(tester_view(code))
     (ROOT / "model/decks").mkdir(parents=True, exist_ok=True)
