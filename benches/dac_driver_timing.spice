@@ -33,6 +33,7 @@ vdn dn 0 pwl(0 0 60n 0 60.3n {vdd} 80n {vdd} 80.3n 0 120n 0 120.3n {vdd} 140n {v
 .control
 set num_threads=1
 tran 5p 180n
+* gate crossings after each move
 meas tran gsh_1 when v(gsh)=v(nfet_level) fall=1 td=20n
 meas tran gshb_1 when v(gshb)=v(pfet_level) rise=1 td=20n
 meas tran gupb_1 when v(gupb)=v(pfet_level) fall=1 td=20n
@@ -65,6 +66,8 @@ meas tran gupb_8 when v(gupb)=v(pfet_level) rise=1 td=160n
 meas tran ndn_8 when v(ndn)=v(nfet_level) fall=1 td=160n
 meas tran gsh_8 when v(gsh)=v(nfet_level) rise=1 td=160n
 meas tran gshb_8 when v(gshb)=v(pfet_level) fall=1 td=160n
+
+* delays from the middle of each control edge
 let open_vx_1 = (gsh_1 - 20.15n) * 1e9
 if (gshb_1 - 20.15n) * 1e9 gt open_vx_1
   let open_vx_1 = (gshb_1 - 20.15n) * 1e9
@@ -109,6 +112,8 @@ let close_vx_8 = (gsh_8 - 160.15n) * 1e9
 if (gshb_8 - 160.15n) * 1e9 lt close_vx_8
   let close_vx_8 = (gshb_8 - 160.15n) * 1e9
 end
+
+* latest opening and earliest closing of each switch
 let vx_open_ns = open_vx_1
 if open_vx_3 gt vx_open_ns
   let vx_open_ns = open_vx_3
@@ -172,6 +177,8 @@ if close_ground_n_7 lt ground_n_close_ns
   let ground_n_close_ns = close_ground_n_7
 end
 let ground_n_lag_ns = ground_n_close_ns - ground_n_open_ns
+
+* hand-over inside the pair: each closing gate against each gate opened by the same move
 let order_0 = close_vref_p_1 - open_vx_1
 let order_1 = close_ground_n_1 - open_vx_1
 let order_2 = close_vx_2 - open_vref_p_2
@@ -250,6 +257,7 @@ end
 if order_19 lt order_ns
   let order_ns = order_19
 end
+
 print vx_open_ns vx_close_ns vx_lag_ns
 print vref_p_open_ns vref_p_close_ns vref_p_lag_ns ground_p_open_ns ground_p_close_ns ground_p_lag_ns
 print vref_n_open_ns vref_n_close_ns vref_n_lag_ns ground_n_open_ns ground_n_close_ns ground_n_lag_ns
