@@ -27,3 +27,5 @@ The delay costs settling. The gates are fully on (gshb at 0.2 V) 2.38 ns after s
 kick_return reads 0.059, 0.038 and 0.089 LSB (tt, ss_cold, ff_hot), no worse than before.
 
 The skewed share deck (benches/dac_share_skewed.spice, written by tools/write_conversion_bench.py) runs codes 108 and 150 with every rising control edge at 2.097 ns and every falling one at 2.646 ns after cclk, then both codes with every edge at 2.646 ns. At ss_cold it reads 0.439 LSB, set by code 108 at d5 in the first of these frames (0.337 LSB for code 150, 0.352 and 0.355 LSB with every control late). Code 108 also reads worst in dac_share, where it is the first frame after reset as well. The same deck on the driver as it was, in a copy of the project, reads 0.457 LSB. There the frames with joins early and releases late lose 0.04 to 0.05 LSB at d3 to d0 against the new driver (code 108 at d0 0.083 against 0.035 LSB, code 150 at d1 0.233 against 0.191 LSB), which is the sharing of joining and leaving units, while the frames with every control late read 0.04 LSB better, which is the settling that the delay takes.
+
+The close lag is sized for the 0.55 ns spread at every corner, although the controls arrive only 0.17 ns apart at the fast Liberty corner. A delay sized for each corner's own spread (the long nfet 2 um instead of 5 um, 0.29 ns at ff_hot and 0.73 ns at ss_cold) read 0.388 LSB in dac_share and 0.421 LSB in the skewed deck at ss_cold, in a copy of the project.
