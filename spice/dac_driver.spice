@@ -48,25 +48,23 @@ Xsh_nor_n1 sh_ready shb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 Xsh_nor_n2 sh_ready upon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsh_nor_n3 sh_ready dnon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Vx close delay
+* Vx close delay, pfet gate first
 * The unit controls of the routed controller arrive up to 0.55 ns apart, so no unit may join Vx
-* until every unit leaving in the same cycle has opened. The first inverter passes an opening at
-* once and pulls sh_wait down for a closing through an always-on long nfet, which sits above the
-* switch so that its channel charge cannot drop sh_wait at once. The gates then close 0.65 ns
-* (ff_hot), 0.85 ns (tt) and 1.41 ns (ss_cold) later than they open.
-Xwait_r sh_wait vdd wait_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* until every unit leaving in the same cycle has opened. This inverter makes the pfet gate line
+* itself: it passes an opening at once and pulls gshb down for a closing through an always-on long
+* nfet, which sits above the switch so that its channel charge cannot drop gshb at once. The nfet
+* gate follows one inverter later, so both devices still close late and open early.
+Xwait_r gshb vdd wait_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwait_n wait_s sh_ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwait_p sh_wait sh_ready vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xgsh_n gsh sh_wait vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xgsh_p gsh sh_wait vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwait_p gshb sh_ready vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Vx pfet gate, then Vx state; gshb rises only after gsh has fallen, so shoff covers both devices
-Xgshb_n gshb gsh vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xgshb_p gshb gsh vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xshon_n shon gshb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xshon_p shon gshb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xshoff_n shoff shon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xshoff_p shoff shon vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Vx nfet gate, then Vx state; gsh falls only after gshb has risen, so shoff covers both devices
+Xgsh_n gsh gshb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xgsh_p gsh gshb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xshoff_n shoff gsh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xshoff_p shoff gsh vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xshon_n shon shoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xshon_p shon shoff vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * N unit rails: its VREF switch follows the P ground switch and its ground switch the P VREF
 * switch, one inverter later, so the N unit keeps the P unit's break-before-make order.
