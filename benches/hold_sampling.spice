@@ -153,6 +153,7 @@ let worsttrack = 0
 let worstcm = 0
 let worstheldcm = 0
 let worstdrift = 0
+compose heldfull values 0 0 0 0 0 0 0 0
 let sumx = 0
 let sumy = 0
 let sumxx = 0
@@ -216,6 +217,7 @@ while k < 7
     end
     if k = 6
       let worstdrift = larger(worstdrift, abs(dp - dn - diff7)/lsb)
+      let heldfull[j] = dp - dn
     end
     if k = 4 | k = 5
       let worstheldcm = larger(worstheldcm, 2*abs(cmmv/1000)/lsb)
@@ -341,6 +343,24 @@ echo hold_gain_error_pct = $&gainerror
 echo hold_offset_lsb = $&offsetlsb
 echo hold_residual_lsb = $&worstresidual
 echo hold_drift_lsb = $&worstdrift
+* the drift frame's held difference at each decision, for the model's hold gain
+echo drift_input_v = 1.5
+let heldbit = heldfull[0]
+echo held_d7_v = $&heldbit
+let heldbit = heldfull[1]
+echo held_d6_v = $&heldbit
+let heldbit = heldfull[2]
+echo held_d5_v = $&heldbit
+let heldbit = heldfull[3]
+echo held_d4_v = $&heldbit
+let heldbit = heldfull[4]
+echo held_d3_v = $&heldbit
+let heldbit = heldfull[5]
+echo held_d2_v = $&heldbit
+let heldbit = heldfull[6]
+echo held_d1_v = $&heldbit
+let heldbit = heldfull[7]
+echo held_d0_v = $&heldbit
 echo held_cm_lsb = $&worstheldcm
 echo track_error_lsb = $&worsttrack
 echo first_decision_settle_lsb = $&decisionsettle

@@ -17,6 +17,8 @@ from . import enob, linearity, parameters, test_level
 ROOT = Path.cwd()
 UNITS = 28
 LEVEL_CODES = (0, 64, 128, 192, 255)
+# decisions of a frame, d7 first, as the hold bench names them
+DECISIONS = tuple(range(7, -1, -1))
 AGREEMENT_CODES = (64, 128, 192)
 # fixed mismatch draws of the comparator, and of the MIM units for sigma_Cu
 OFFSET_SEEDS = tuple(range(1, 13))
@@ -145,6 +147,9 @@ def simulate(folder):
     array = without_models((ROOT / "benches/array_parasitic.spice").read_text())
     jobs["array"] = (write_deck(folder, "array", array, header, netlist),
                      ["check_ff", "cp_ff"] + [f"cu_t{side}{unit}" for side in "pn" for unit in range(UNITS)])
+    hold = without_models((ROOT / "benches/hold_sampling.spice").read_text())
+    jobs["hold"] = (write_deck(folder, "hold", hold, header, netlist),
+                    ["hold_gain_error_pct", "drift_input_v"] + [f"held_d{bit}_v" for bit in DECISIONS])
     noise = without_models((ROOT / "benches/comparator_noise.spice").read_text())
     jobs["noise"] = (write_deck(folder, "noise", noise, header, netlist), ["noise_mid_mv", "noise_252_mv"])
     jobs["mim"] = (write_deck(folder, "mim", mim_deck(), mismatch_header(header, MIM_SEED), netlist),
@@ -203,6 +208,14 @@ def parameters_text(results, corner, temperature_c, vref_v):
     correlation = np.corrcoef(offsets, rowvar=False)
     noise = results["noise"]
 
+    # hold gain at each decision: the fitted gain at d7 from every frame, carried to the later
+    # decisions by the full-scale frame's held difference there
+    hold = results["hold"]
+    held = [hold[f"held_d{bit}_v"] for bit in DECISIONS]
+    if abs(held[0] - hold["drift_input_v"]) > 0.05 * abs(hold["drift_input_v"]):
+        raise BenchError(f"the hold deck's drift frame holds {held[0]:.4f} V at d7 for {hold['drift_input_v']:.4f} V")
+    hold_gain = [(1 + hold["hold_gain_error_pct"] / 100) * value / held[0] for value in held]
+
     def row(values):
         return "[" + ", ".join(f"{value:.6f}" for value in values) + "]"
 
@@ -213,12 +226,13 @@ def parameters_text(results, corner, temperature_c, vref_v):
         "[source]",
         f'corner = "{corner}"',
         'netlist = "extracted dac_array with schematic dac_switch (Cp and units), schematic comparator (noise, offsets),'
-        ' kit MIM model (sigma_Cu)"',
+        ' schematic samplers and hold units (hold gain), kit MIM model (sigma_Cu)"',
         f'run = "signoff model bench at {corner}, {len(OFFSET_SEEDS)} offset seeds, {MIM_SAMPLES} MIM draws"',
         "", "[reference]", f"vref_v = {vref_v}", f"temperature_c = {temperature_c}",
         "", "[array]", f"units = {UNITS}", f"unit_p_ff = {row(unit_p)}", f"unit_n_ff = {row(unit_n)}",
         f"cp_cu = {cp_cu:.6f}", f"sigma_cu_pct = {sigma_cu_pct:.6f}",
         "", "[hold]", f"units = {UNITS}", f"unit_ff = {float(np.mean(unit_p + unit_n)):.3f}",
+        f"gain = {row(hold_gain)}",
         "", "[comparator]",
         f"noise_mv = {{ mid = {noise['noise_mid_mv']:.6f}, code252 = {noise['noise_252_mv']:.6f},"
         f" code3 = {noise['noise_252_mv']:.6f} }}",
@@ -246,7 +260,8 @@ def main():
     # every figure below comes from the model, with parameters from the netlists in parameters.toml
     figures = {"dnl_p90_lsb": shape.dnl_p90_lsb, "inl_p90_lsb": shape.inl_p90_lsb, "enob_bits": sine.enob_bits,
                "level_agreement_lsb": agreement, "cp_cu": params.cp_cu, "sigma_cu_pct": params.sigma_cu_pct,
-               "cu_mean_ff": float(np.mean(np.concatenate([params.unit_p_ff, params.unit_n_ff])))}
+               "cu_mean_ff": float(np.mean(np.concatenate([params.unit_p_ff, params.unit_n_ff]))),
+               "hold_gain_spread_pct": float(np.ptp(params.hold_gain) * 100)}
     figures.update({f"level_difference_{code}_lsb": differences[code] for code in LEVEL_CODES})
     figures.update({f"transistor_level_{code}_v": results[f"level_{code}"]["level_v"] for code in LEVEL_CODES})
     for name, value in figures.items():

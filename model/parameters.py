@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 UNITS = 28
+DECISIONS = 8
 OPERATING_POINTS = ("mid", "code252", "code3")
 
 
@@ -29,6 +30,7 @@ class Parameters:
     sigma_cu_pct: float
     hold_units: int
     hold_unit_ff: float
+    hold_gain: np.ndarray
     noise_mv: dict
     offset_sigma_mv: dict
     offset_correlation: np.ndarray
@@ -82,6 +84,15 @@ def _unit_list(value):
     return None
 
 
+def _gain_list(value):
+    wanted = f"an array of {DECISIONS} numbers from 0.9 to 1.1, d7 first"
+    if not (isinstance(value, list) and len(value) == DECISIONS):
+        return wanted
+    if any(_between(0.9, 1.1)(item) for item in value):
+        return wanted
+    return None
+
+
 def _operating_points(high):
     def check(value):
         if not isinstance(value, dict):
@@ -114,7 +125,7 @@ SCHEMA = {
     "reference": {"vref_v": _between(0.5, 1.98), "temperature_c": _between(-40.0, 105.0)},
     "array": {"units": _exactly(UNITS), "unit_p_ff": _unit_list, "unit_n_ff": _unit_list,
               "cp_cu": _between(0.0, 0.99), "sigma_cu_pct": _between(0.0, 5.0)},
-    "hold": {"units": _exactly(UNITS), "unit_ff": _between(50.0, 5000.0)},
+    "hold": {"units": _exactly(UNITS), "unit_ff": _between(50.0, 5000.0), "gain": _gain_list},
     "comparator": {"noise_mv": _operating_points(50.0), "offset_sigma_mv": _operating_points(100.0),
                    "offset_correlation": _correlation},
 }
@@ -167,6 +178,7 @@ def load(path):
         sigma_cu_pct=float(array["sigma_cu_pct"]),
         hold_units=hold["units"],
         hold_unit_ff=float(hold["unit_ff"]),
+        hold_gain=np.array(hold["gain"], dtype=float),
         noise_mv={point: float(value) for point, value in comparator["noise_mv"].items()},
         offset_sigma_mv={point: float(value) for point, value in comparator["offset_sigma_mv"].items()},
         offset_correlation=np.array(comparator["offset_correlation"], dtype=float),

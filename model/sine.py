@@ -48,7 +48,8 @@ def spectrum_dbfs(codes):
 
 def enob(params, seed=ENOB_SEED):
     """One mismatch draw of units and offsets, then hold kT/C, share kT/C and comparator noise
-    drawn afresh at every sample and decision."""
+    drawn afresh at every sample and decision. The held difference takes the hold path's gain
+    at each decision."""
     mismatch_rng, offset_rng, noise_rng = (np.random.default_rng(s)
                                            for s in np.random.SeedSequence(seed).spawn(3))
     units_p = draw_units_ff(params.unit_p_ff, params.sigma_cu_pct, mismatch_rng, 1)
@@ -63,7 +64,8 @@ def enob(params, seed=ENOB_SEED):
     codes = np.empty(SAMPLES, dtype=int)
     for index, value in enumerate(inputs):
         held = value + noise_rng.normal(0.0, hold_sigma) - noise_rng.normal(0.0, hold_sigma)
-        frame(controller, dac, lambda step, difference: decider.decide(held, difference, noise_rng).item())
+        frame(controller, dac,
+              lambda step, difference: decider.decide(params.hold_gain[step] * held, difference, noise_rng).item())
         codes[index] = controller.decisions
 
     sinad = sinad_db(codes, CYCLES)

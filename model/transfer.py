@@ -35,15 +35,16 @@ def node_levels(controller, dac):
     return levels
 
 
-def transitions_v(levels, comparator):
+def transitions_v(levels, comparator, hold_gain):
     """Lower transition of codes 1 to 255, one row per draw. The paths of codes k-1 and k part
     at the decision on the lowest set bit of k, and the input that tips that decision is the
-    trial level less the comparator's offset there."""
+    trial level less the comparator's offset there, over the hold path's gain at that decision."""
     columns = []
     for code in range(1, CODES):
         bit = (code & -code).bit_length() - 1
-        level = levels[7 - bit, code >> (bit + 1)]
-        columns.append(level - comparator.offset_at(level))
+        step = 7 - bit
+        level = levels[step, code >> (bit + 1)]
+        columns.append((level - comparator.offset_at(level)) / hold_gain[step])
     return np.stack(columns, axis=-1)
 
 
@@ -86,7 +87,7 @@ def linearity(params, draws=100, seed=LINEARITY_SEED):
     dac = nominal_arrays(params, units_p, units_n)
     controller = start(dac)
     transitions = transitions_v(node_levels(controller, dac),
-                                comparator(params, draw_offsets_v(params, offset_rng, draws)))
+                                comparator(params, draw_offsets_v(params, offset_rng, draws)), params.hold_gain)
     dnl, inl = dnl_inl(transitions)
     worst_dnl, worst_inl = worst(dnl), worst(inl)
     return Linearity(p90(worst_dnl), p90(worst_inl), dnl, inl, worst_dnl, worst_inl, transitions)

@@ -172,8 +172,9 @@ def model(workers):
                ["The model bench was run at each corner by ``make model-record`` (tools/record_runs.py), which",
                 "writes this file, doc/model_levels.csv (the transistor and model test-mode levels) and",
                 "model/parameters.toml (the tt run's parameters) from its runs. Every figure comes from the",
-                "model, with Cp/Cu and each unit from the extracted array with schematic switches, and the",
-                "comparator's noise and offsets from its schematic."],
+                "model, with Cp/Cu and each unit from the extracted array with schematic switches, the",
+                "comparator's noise and offsets from its schematic, and the hold path's gain at each decision",
+                "from the hold sampling bench on the schematic."],
                ["Corner", "Row", "Figure", "Source", "Run"], rows)
 
 

@@ -23,7 +23,8 @@ def convert(params, inputs, offset_v=None, units=(None, None)):
     for held in inputs:
         dac = nominal_arrays(params, *units)
         controller = start(dac)
-        frame(controller, dac, lambda step, difference: decider.decide(held, difference).item())
+        frame(controller, dac,
+              lambda step, difference: decider.decide(params.hold_gain[step] * held, difference).item())
         codes.append(controller.decisions)
     return codes
 
@@ -61,18 +62,37 @@ def test_offset_moves_transitions_down(equal_units):
         assert convert(params, [transition + near, transition - near], offset) == [code, code - 1]
 
 
-def test_tree_transitions_are_where_conversions_tip(equal_units):
+@pytest.mark.parametrize("gain", [[1.0] * 8, [1.0, 1.0004, 0.9997, 1.001, 1.0, 0.999, 1.0002, 1.0006]])
+def test_tree_transitions_are_where_conversions_tip(equal_units, gain):
+    params = dataclasses.replace(equal_units, hold_gain=np.array(gain))
     rng = np.random.default_rng(7)
-    units = (equal_units.unit_p_ff * (1 + 0.01 * rng.standard_normal((1, 28))),
-             equal_units.unit_n_ff * (1 + 0.01 * rng.standard_normal((1, 28))))
+    units = (params.unit_p_ff * (1 + 0.01 * rng.standard_normal((1, 28))),
+             params.unit_n_ff * (1 + 0.01 * rng.standard_normal((1, 28))))
     offset = np.array([[4e-3, -2e-3, 3e-3]])
-    dac = nominal_arrays(equal_units, *units)
-    transitions = transitions_v(node_levels(start(dac), dac), comparator(equal_units, offset))[0]
+    dac = nominal_arrays(params, *units)
+    transitions = transitions_v(node_levels(start(dac), dac), comparator(params, offset), params.hold_gain)[0]
     near = 1e-9
-    above = convert(equal_units, transitions + near, offset, units)
-    below = convert(equal_units, transitions - near, offset, units)
+    above = convert(params, transitions + near, offset, units)
+    below = convert(params, transitions - near, offset, units)
     assert above == list(range(1, 256))
     assert below == list(range(0, 255))
+
+
+@pytest.mark.parametrize("step, codes", [(1, (64, 192)), (7, (1, 99, 255))])
+def test_hold_gain_at_one_decision(equal_units, step, codes):
+    # a held difference 2% large at one decision pulls the transitions decided there 2% toward
+    # the middle of the range, and moves no other transition
+    params = dataclasses.replace(equal_units, cp_cu=0.0)
+    gain = np.ones(8)
+    gain[step] = 1.02
+    dac = nominal_arrays(params)
+    levels = node_levels(start(dac), dac)
+    plain = transitions_v(levels, comparator(params), np.ones(8))[0]
+    moved = transitions_v(levels, comparator(params), gain)[0]
+    for code in codes:
+        assert moved[code - 1] == pytest.approx((-params.vref_v + code * lsb(params)) / 1.02)
+    others = [code for code in range(1, 256) if 7 - ((code & -code).bit_length() - 1) != step]
+    assert np.array_equal(moved[np.array(others) - 1], plain[np.array(others) - 1])
 
 
 @pytest.mark.parametrize("values, expected", [

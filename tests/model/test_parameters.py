@@ -16,6 +16,7 @@ def test_case_values_read_as_written(equal_units):
     assert equal_units.cp_cu == 0.1
     assert equal_units.noise_mv == {"mid": 0.8, "code252": 0.7, "code3": 0.6}
     assert equal_units.offset_correlation[0, 2] == 0.25
+    assert equal_units.hold_gain.tolist() == [1.0] * 8
 
 
 def test_missing_file(cases):
@@ -36,6 +37,7 @@ def test_garbled_file(cases):
     ("unknown_key", "unknown_key.toml: unknown key array.cp_ratio"),
     ("short_array", "short_array.toml: array.unit_p_ff must be an array of 28 numbers"),
     ("bad_correlation", "bad_correlation.toml: comparator.offset_correlation must be a symmetric"),
+    ("hold_gain_out_of_range", "hold_gain_out_of_range.toml: hold.gain must be an array of 8 numbers from 0.9 to 1.1"),
 ])
 def test_faulty_file(cases, case, message):
     with pytest.raises(ParameterError, match=message):

@@ -17,6 +17,7 @@ sigma_cu_pct = 0.3
 [hold]
 units = 28
 unit_ff = 500.0
+gain = [1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]
 
 [comparator]
 noise_mv = { mid = 0.8, code252 = 0.7, code3 = 0.6 }
