@@ -4,8 +4,9 @@ Behavioural model at the corners
 The model bench was run at each corner by ``make model-record`` (tools/record_runs.py), which
 writes this file, doc/model_levels.csv (the transistor and model test-mode levels) and
 model/parameters.toml (the tt run's parameters) from its runs. Every figure comes from the
-model, with Cp/Cu and each unit from the extracted array with schematic switches, and the
-comparator's noise and offsets from its schematic.
+model, with Cp/Cu and each unit from the extracted array with schematic switches, the
+comparator's noise and offsets from its schematic, and the hold path's gain at each decision
+from the hold sampling bench on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +18,7 @@ comparator's noise and offsets from its schematic.
      - Run
    * - tt
      - dnl
-     - 0.1619 LSB
+     - 0.1675 LSB
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner tt``
    * - tt
@@ -32,7 +33,7 @@ comparator's noise and offsets from its schematic.
      - ``signoff sim signoff/sar_adc.toml model --corner tt``
    * - tt
      - enob
-     - 7.675 bit
+     - 7.679 bit
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner tt``
    * - ss_cold
@@ -47,17 +48,17 @@ comparator's noise and offsets from its schematic.
      - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
    * - ss_cold
      - model_agreement
-     - 0.0656 LSB
+     - 0.06663 LSB
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
    * - ss_cold
      - enob
-     - 7.703 bit
+     - 7.709 bit
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner ss_cold``
    * - ff_hot
      - dnl
-     - 0.1756 LSB
+     - 0.1831 LSB
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
    * - ff_hot
@@ -67,11 +68,11 @@ comparator's noise and offsets from its schematic.
      - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
    * - ff_hot
      - model_agreement
-     - 0.1963 LSB
+     - 0.1962 LSB
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
    * - ff_hot
      - enob
-     - 7.631 bit
+     - 7.635 bit
      - model, parameters from the netlists in its parameter file
      - ``signoff sim signoff/sar_adc.toml model --corner ff_hot``
