@@ -1,7 +1,8 @@
 Attempts on the open rows
 =========================
 
-Each row below is missed at one corner or more and stands in signoff/pending. The attempts are
+Each row below is missed at one corner or more and stands in signoff/pending, except hold_error,
+which is now met and keeps its attempts as a record. The attempts are
 listed in the order they were made, each with the figure it gave, the corner, the netlist and the
 bench that gave it. Every run named here is ``signoff sim signoff/sar_adc.toml BENCH --corner
 CORNER`` on the design of that attempt.
@@ -43,6 +44,12 @@ shares at ss_cold puts it at 0.085 to 0.099 (share_trial_levels below).
      - 0.40 LSB
      - 0.78 LSB
      - extracted array, dac_levels (Cp/Cu read from code 64: 0.113, 0.083, 0.137)
+   * - Vx gates closing 0.7 to 1.3 ns after they open (dac_driver close delay, e8ff5eb); not an
+       attempt on this row, run to check it
+     - not run
+     - not run
+     - 0.76 LSB
+     - extracted array, dac_levels
 
 The next lever is the plan's shorter comparator window, with the controller moving at its end,
 which gives the shares more time and allows a narrower Vx gate.
@@ -89,6 +96,14 @@ on code 108 at cycle 9. With it, dac_share gives 0.273 LSB at tt and 0.333 LSB a
 the error grows over the late shares of two units, in which the gates' injection weighs most
 against the Cp/Cu read from the first share. Every conversion still lands within 1 LSB at every
 corner.
+
+The Vx gates now close later than they open, so that no unit joins Vx before another has left
+(doc/notes/unit-join-before-release.md). That delay takes settling from every share: dac_share
+read 0.402 LSB at ss_cold with a five-device delay stage and 0.399 LSB with the three-device
+stage kept (e8ff5eb), against 0.379 LSB before. share_trial_levels_skewed, the same paths with the
+joins at the controls' earliest arrival and the releases at their latest, read 0.457 LSB on the
+old driver, 0.439 LSB with the five-device stage (which put the converter at 2,054 MOSFETs) and
+0.452 LSB with the kept stage, all at ss_cold with the extracted array.
 
 share_first_level (at most 0.05 LSB)
 ------------------------------------
@@ -153,8 +168,19 @@ The held difference is short of INP - INN by a gain error (doc/notes/hold-gain-e
      - 0.28 LSB
      - not run
      - not run
+   * - Bare hold nodes tied to their own bus by the halves of the short, groups released by
+       their bottom plates, flipped units larger than Cu, part of each direct top's wire over its
+       partner's bottom plate (kept; the row is met)
+     - 0.175 LSB
+     - 0.174 LSB
+     - 0.233 LSB
+   * - The same with the sampler's bus dummy (sampler_stress below; not kept)
+     - 0.223 LSB
+     - 0.195 LSB
+     - 0.338 LSB
 
-The trial changes the architecture and needs a review before it can be taken.
+The row is met at every corner since the tie, and its attempts stay here as a record. With the
+bus dummy the held common mode also read 0.223 LSB at ss_cold against its row's 0.2.
 
 sampler_stress (at most 1.98 V, project row)
 --------------------------------------------
@@ -172,9 +198,20 @@ sampler_stress (at most 1.98 V, project row)
      - 2.073 V
    * - High-Vt logic pfets in the hold driver
      - 2.083 V
+   * - Hold ties and bottom-plate release, the hold nodes and the comparator's held pair now on
+       the bus while tracking
+     - 2.087 V
+   * - A 5 V dummy on each bus, turned on slowly from the sampling edge to take up the track
+       nfets' charge, and a ramped keeper for the main switch's (bus dip 90 to 1 mV; not kept,
+       hold_error 0.338 LSB at ff_hot and held common mode 0.223 LSB at ss_cold)
+     - 2.035 V
 
-The figure is now set by the direct track gates' pfets: the bus dips 85 mV below ground while
-their gates sit at VDD, and the track nfet line overshoots the rail at the first track edge.
+The figure is set by the direct track gates' pfets: the bus dips 90 mV below ground while their
+gates sit at VDD, and the track nfet line overshoots the rail at the first track edge. Faster
+pull-ups on the track nfet line cut the first-edge overshoot to 2.004 V but raised the one at the
+sampling edge to 2.020 V (doc/notes/sampler-stress-at-high-supply.md). A dummy that takes up the
+track nfets' charge removes the dip, but the hold nodes are now tied to the bus while tracking,
+and the bus level at the sampling edge enters the held charge through the floating plates.
 
 comparator_threshold (at most 0.15 LSB, project row)
 ----------------------------------------------------
@@ -207,3 +244,13 @@ moves the hold nodes about 10% more (doc/notes/kick-imbalance-at-full-scale.md).
        196 as 194 and 213 as 216
      - 0.095 LSB (0.047 LSB)
      - 0.69 LSB (0.54 LSB)
+   * - Hold groups released by their bottom plates (e8ff5eb), for the hold drift row; every hold top
+       now stays on the hold node to the last decision
+     - 0.328 LSB (0.214 LSB at tt, 0.144 LSB at ss_cold)
+     - 0.233 LSB
+
+With the groups leaving by their bottom plates, the hold node carries every hold top's parasitic
+and the released units' floating bottoms in series at the last decisions, about 150 to 200 fF
+that Vx does not carry, so the imbalance is now the other way and larger. Cp on Vx must stay
+where it is, so what is left is the drawn hold arrays' own parasitics and a smaller kick from the
+comparator's input pair.

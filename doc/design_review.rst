@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
 plan. Every finding below was fixed in the plan. A second reading of the plan later added two
 cases (rows 10 and 11), and a review of the first landing added rows 12 to 27: a behavioural
 walk of the controller with the measured gate I-V, a review of the revised plan, and a reading
-of the landed netlists with single blocks run at the corners and crossings. The last column names
-the test or run that covers each case, and says plainly where that test is not built yet.
+of the landed netlists with single blocks run at the corners and crossings. A review of the
+landed model and controller flow added rows 28 to 37, and a second reading of the plan revised
+after it added rows 38 to 42. The last column names the test or run that covers each case, and
+says plainly where that test or the fix itself is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +227,97 @@ the test or run that covers each case, and says plainly where that test is not b
      - The nfet of vx_short drawn at 0.35 um like its pfet, 0.33 nA at ff_hot.
      - hold_short_leakage (benches/hold_sampling.spice) at every corner, share_first_level for the
        same cell on Vx.
+   * - 28
+     - The held difference moved by about 1% from d7 to d0, because each release opened join gates
+       whose signal-dependent channel charge landed on the units left. Code 32 was 1.5 LSB wide
+       on transistors, while the model, which left the mechanism out, gave 0.16 LSB of DNL.
+     - serious
+     - A hold group leaves by its bottom plate: its ground nfet opens, with its source at 0 V,
+       and its join gate stays closed until tracking. One bottom line per group in hold_driver.
+       The model takes the hold gain at each decision from the hold sampling bench.
+     - hold_drift (benches/hold_sampling.spice, every corner, releases at the controller's cycles
+       5, 7, 8, 9 and 11), with the planted fault tests/faults/hold_join_release.patch, which
+       wires the join gates to the bottom lines again and must fail it. The model bench writes
+       the hold gain at each decision from the same deck (hold.gain in its parameter file). The
+       converter's own transitions on transistors (make transitions) are not built yet.
+   * - 29, 38
+     - The bare hold node stored the common mode of the short, 0.57% of gain error (0.98 to
+       1.15 LSB at full scale). Tied to its own bus instead, it stores the own input, and the
+       held common mode then follows the input's.
+     - serious
+     - Each bare hold node is tied to its own track bus while tracking (spice/hold_tie.spice),
+       opened on the sampling edge. The flipped units are drawn larger than Cu by their share of
+       the direct side's excess, and part of each direct top's wire runs over its partner's
+       bottom plate, so the held common mode stays at VREF/2 and the gain near one.
+     - hold_error and held_common_mode (twice the held common mode's distance from VREF/2 at the
+       worst decision, codes 150 with INN at 0 V and 213 with INP at VREF), both in
+       benches/hold_sampling.spice at every corner; the conversion deck's codes 150, 196 and 213.
+   * - 30, 41
+     - The test levels carry the first level's endpoint offset and the Vx gates' injection and
+       kick beside the Vx parasitic, and the Cp levers alone leave ff_hot over the row.
+     - serious
+     - Measured and removed part by part, with Cu set against the power row.
+     - Not built yet. dac_levels still misses at tt and ff_hot and stands in signoff/pending.
+   * - 31
+     - array_parasitic steps one Vx against a stiff other side, which leaves out the coupling
+       between the two sides.
+     - serious
+     - The bench steps both sides in antiphase.
+     - Not built yet: cp_ratio is still measured with one side held.
+   * - 32, 40
+     - The routed controller's unit controls arrive up to 0.55 ns apart at the slow corner, and
+       each dac_driver ordered only its own pair, so a unit could join Vx before another had
+       left. A join strobe behind the latest release would cost each share about 3.4 ns.
+     - serious
+     - The flow bounds the controls' arrival window by output delays per port group and prints
+       it. Each dac_driver closes its Vx gates later than it opens them by more than that window
+       (doc/notes/unit-join-before-release.md).
+     - control_spread (flow bench, slow Liberty corner), driver_close_lag and driver_order
+       (benches/dac_driver_timing.spice, every corner), and share_trial_levels_skewed
+       (benches/dac_share_skewed.spice at ss_cold, joins at the earliest arrival and releases at
+       the latest, then every control late), which misses as share_trial_levels does and stands
+       in signoff/pending.
+   * - 33, 42
+     - The routed controller draws 588 uW at tt and 16 MHz, eighteen times the analog part, and
+       a 100 uW design does not follow from its own figures.
+     - serious
+     - A controller with about 45 state registers, gated unit controls and still pick logic,
+       within 150 uW (aimed at 100) and 30,000 um2.
+     - Not built yet: logic_power is still reported only.
+   * - 34
+     - The tester's view of code 0 drove the inputs out of range.
+     - moderate
+     - Code 1 stands for the bottom endpoint.
+     - Not built yet: the transitions record (make transitions) that replaces the tester's view.
+   * - 35
+     - The track gates' pfets saw 2.083 V at ff_hot, because the bus dipped 85 mV below ground.
+     - serious
+     - The dip removed at its source.
+     - sampler_stress at every corner. A dummy on the bus that took up the track nfets' charge
+       brought the dip to 5 mV but, with the hold ties, moved hold_error and the held common mode
+       over their rows, so it was taken out again; the row still misses at ff_hot and stands in
+       signoff/pending with its attempts.
+   * - 36
+     - The kick moved the hold nodes more than Vx at full scale, because the hold units lacked the
+       extracted parasitic of the DAC unit tops.
+     - moderate
+     - The hold arrays drawn with the hold-node trunks drawn as the Vx trunks.
+     - Not built yet. Since the groups leave by their bottom plates, every hold top stays on the
+       hold node, so at the last decisions the hold node is now heavier than Vx and
+       comparator_threshold misses the other way (signoff/pending).
+   * - 37
+     - One difference converted one code apart at a low and a high input common mode.
+     - moderate
+     - Found with the hold sampling bench over the common mode and fixed with rows 28 to 30.
+     - held_common_mode holds the common mode of codes 150 and 213; the pair of conversions at
+       0.1 and 1.4 V of common mode in the transitions record is not built yet.
+   * - 39
+     - None of the first drift fixes reached 0.1 LSB: dummies on the join gates over-cancel and
+       follow the corner, and keeping every unit joined leaves the kick 1.4 LSB apart.
+     - serious
+     - Release by the bottom plate, with a 0.42 um dummy on each 2 um ground nfet for the
+       common-mode step (doc/notes/release-dummy-size.md).
+     - hold_drift and held_common_mode at every corner; comparator_threshold.
 
 Findings still open
 -------------------

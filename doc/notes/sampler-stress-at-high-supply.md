@@ -2,7 +2,7 @@
 
 Once the stress bench ran at the real ff_hot supply, every 1.8 V inverter of the sampler read 1.99 to 2.0 V, because at 1.98 V a rail-to-rail gate already spans the limit and any edge overshoot or kick adds to it. The sampler's delay chain, off driver and base switch are now 5 V devices, so it holds no 1.8 V device. The row is then set by the direct track gates: the 84 mV bus dip against a pfet gate at VDD gives 2.073 V at ff_hot (1.898 V at tt, 1.709 V at ss_cold), and the track nfet line itself overshoots to 2.01 V at the first track edge.
 
-The bus dip is now taken up in the sampler (doc/notes/track-gate-charge-on-the-bus.md), which brings the direct track gates from 2.083 V to 2.026 V at ff_hot. With VDD equal to the limit, a track pfet is over it whenever its bus or top sits below ground, and a track nfet whenever its line sits above VDD, by any amount. What is left at ff_hot:
+A dummy in the sampler that took up the bus dip (doc/notes/track-gate-charge-on-the-bus.md) brought the direct track gates from 2.083 V to 2.026 V at ff_hot. It was taken out again because it moved the hold rows over their limits, so the figures below were read with it in place and the row now reads 2.087 V at ff_hot. With VDD equal to the limit, a track pfet is over it whenever its bus or top sits below ground, and a track nfet whenever its line sits above VDD, by any amount. What was left at ff_hot with the dummy in place, with vx_short cells standing in for the hold ties:
 
 | Device | Reading | Cause |
 |---|---|---|

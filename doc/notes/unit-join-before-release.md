@@ -6,7 +6,7 @@ The routed controller's unit and hold controls arrive 2.097 to 2.646 ns after cc
 
 ## Fix
 
-The Vx gate request of the driver (the NOR3 of shb, upon and dnon) now drives gsh through two inverters. The first passes an opening at once and pulls its output down for a closing through an always-on nfet 5 um long. The second is a plain inverter, so gsh and gshb still move with sharp edges once the delay has run out. Measured with benches/dac_driver_timing.spice, each gate read where its device starts to conduct (nfet gates at 0.45 V, pfet gates 0.45 V below VREF):
+The Vx gate request of the driver (the NOR3 of shb, upon and dnon) now drives the pfet gate line gshb through an inverter that passes an opening at once and pulls gshb down for a closing through an always-on nfet 5 um long. The nfet gate gsh follows one inverter later, and the state that the rail gates wait for is sensed on gsh, which moves last on an opening. The first cut put the delay in a stage of its own with a sharp inverter after it, five devices a driver, and the figures in the tables below are from that cut. Once the hold path had grown, it put the converter at 2,054 MOSFETs, over the 2,000 allowed, so the kept stage has three. It reads, open, close and lag in ns: 0.292, 1.180 and 0.888 at tt, 0.487, 1.732 and 1.245 at ss_cold, 0.218, 0.952 and 0.734 at ff_hot (dac_driver_timing at each corner on e8ff5eb). With it dac_share reads 0.399 LSB and dac_share_skewed 0.452 LSB at ss_cold, and kick_return 0.096 LSB at ff_hot. Measured with benches/dac_driver_timing.spice, each gate read where its device starts to conduct (nfet gates at 0.45 V, pfet gates 0.45 V below VREF):
 
 | Corner | Vx open before, ns | Vx close before, ns | Lag before, ns | Vx open after, ns | Vx close after, ns | Lag after, ns |
 |---|---|---|---|---|---|---|

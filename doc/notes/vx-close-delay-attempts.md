@@ -10,7 +10,8 @@ The first ways of slowing the Vx closing in dac_driver gave little lag or cost t
 | sh input inverter starved by an always-on nfet below its switch, 2 to 8 um | 0.062 to 0.065 | 0.257 to 0.275 | no change, see below |
 | two skewed inverters, weak halves nfet 0.42/1.5 and high-Vt pfet 0.42/1 | 0.623 | 1.598 | works, but the slow gsh ramp left the gates fully on only 2.85 ns after sh at ss_cold |
 | weak pull-down nfet 0.42/2.7 only, sharp second stage | 0.637 | 1.595 | fully on after 2.55 ns at ss_cold |
-| always-on nfet 0.42/5 above the switch of the first inverter, sharp second stage | 0.653 | 1.413 | chosen, fully on after 2.38 ns at ss_cold |
+| always-on nfet 0.42/5 above the switch of the first inverter, sharp second stage | 0.653 | 1.413 | fully on after 2.38 ns at ss_cold, but five devices a driver put the converter at 2,054 MOSFETs once the hold path had grown |
+| the same delay stage driving the pfet gate line itself, the nfet gate one inverter later through the former gshb inverter | 0.734 | 1.245 | kept, three devices a driver, 1,998 MOSFETs |
 
 The starved input inverter failed for two reasons. A closing from a rail waits for the rail gate to open, so the Vx gate request rose on upon or dnon and not on shb. And the long device's channel charge sat at the switch's source, so shb fell to 0.5 V within 0.1 ns by charge sharing. In the chosen stage the long device sits between the output and the switch, so its channel charge adds to the output instead.
 
