@@ -114,16 +114,16 @@ bold misses its limit and stands in signoff/pending with its reason and its atte
      - Run
    * - conversion_typical, conversion_corners (worst of eight inputs)
      - 1 LSB at tt, 2 LSB
+     - 0 LSB
      - 1 LSB
-     - 1 LSB
-     - 1 LSB
+     - 0 LSB
      - extracted
      - A
    * - power, VDD plus VREF at 1 MS/s
      - 40 uW at tt
-     - 32.8 uW
-     - 32.3 uW
-     - 38.2 uW
+     - 36.2 uW
+     - 35.0 uW
+     - 43.3 uW
      - extracted
      - A
    * - comparator_noise, estimate from .noise
@@ -139,84 +139,84 @@ bold misses its limit and stands in signoff/pending with its reason and its atte
      - 4.00 mV
      - 3.99 mV
      - schematic
-     - F, C
+     - A, C
    * - dac_levels, codes 64, 128, 192 against the endpoint line
      - 0.5 LSB
-     - **0.59 LSB**
-     - 0.40 LSB
-     - **0.78 LSB**
+     - **0.58 LSB**
+     - 0.39 LSB
+     - **0.76 LSB**
      - extracted
      - A
    * - dac_gain_error (reported)
      - none
-     - -0.08 LSB
-     - -0.08 LSB
+     - -0.10 LSB
+     - -0.12 LSB
      - -0.13 LSB
      - extracted
      - A
    * - dnl, 90th percentile of 100 draws
      - 0.5 LSB
-     - 0.162 LSB
+     - 0.168 LSB
      - 0.150 LSB
-     - 0.176 LSB
+     - 0.183 LSB
      - model
-     - B
+     - A, B
    * - inl, 90th percentile of 100 draws
      - 0.75 LSB
      - 0.565 LSB
      - 0.559 LSB
      - 0.603 LSB
      - model
-     - B
+     - A, B
    * - enob, near-Nyquist sine (stretch)
      - 7.6 bit
      - 7.68 bit
-     - 7.70 bit
-     - 7.63 bit
+     - 7.71 bit
+     - 7.64 bit
      - model
-     - B
+     - A, B
    * - model_agreement, test levels at 64, 128, 192
      - 0.2 LSB
      - 0.119 LSB
-     - 0.066 LSB
+     - 0.067 LSB
      - 0.196 LSB
      - model against extracted
-     - B
+     - A, B
    * - logic_bench, failed checks
      - 0
      - 0
      -
      -
      - RTL
-     - D
+     - A
    * - logic_reset, unknown outputs after reset
      - 0
      - 0
      -
      -
      - RTL
-     - D
+     - A
    * - flow_violations
      - 0
      - 0
      -
      -
      - routed
-     - E
+     - A
    * - setup_slack_slow, hold_slack_slow: ss_n40C_1v60, max RC, 5% derate
      - 0 ns or more
      - 0.154, 0.290 ns
      -
      -
      - routed
-     - E
+     - A
    * - setup_slack_fast, hold_slack_fast: ff_n40C_1v95, min RC, 5% derate
      - 0 ns or more
-     - 1.930, 0.125 ns
+     - 1.930, 0.047 ns
      -
      -
      - routed
-     - E
+     - A
    * - logic_power at 16 MHz (reported): tt_025C_1v80 and nominal RC, ss_n40C_1v60 and max RC,
        ff_100C_1v95 and min RC
      - none
@@ -224,17 +224,17 @@ bold misses its limit and stands in signoff/pending with its reason and its atte
      - 457 uW
      - 740 uW
      - routed
-     - E
+     - A
 
 The model's agreement is judged on the absolute levels at codes 64, 128 and 192. At the endpoints
-the transistors read higher than the model (code 255 by 0.23, 0.16 and 0.31 LSB at tt, ss_cold
-and ff_hot), so against the endpoint line the transistors' code 192 sits 0.2 to 0.5 LSB further
-off than the model's (doc/test_levels.png). The model leaves out the switches' charge injection
+the transistors read higher than the model (code 255 by 0.22, 0.14 and 0.30 LSB at tt, ss_cold
+and ff_hot, run B), so against the endpoint line the transistors' code 192 sits further off than
+the model's (doc/test_levels.png). The model leaves out the switches' charge injection
 and the comparator's kick, and that difference is the part of the dac_levels miss that Cp/Cu does
 not explain.
 
 The project's own rows beside the specification's hold the blocks to the plan's budgets. All come
-from run A.
+from run A, except cp_ratio, which comes from the same run's sign-off of the drawn array.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +254,9 @@ from run A.
      - extracted
    * - held_node_shift
      - 0.3 mV
-     - 0.11 mV
+     - 0.12 mV
      - 0.10 mV
-     - 0.14 mV
+     - 0.15 mV
      - extracted
    * - comparator_decision, 0.1 LSB input
      - 20 ns
@@ -272,102 +272,126 @@ from run A.
      - schematic
    * - comparator_threshold, kick at full scale
      - 0.15 LSB
-     - 0.099 LSB
-     - 0.063 LSB
-     - **0.151 LSB**
+     - **0.214 LSB**
+     - 0.144 LSB
+     - **0.328 LSB**
      - extracted
    * - kick_return
      - 0.15 LSB
-     - 0.060 LSB
-     - 0.039 LSB
-     - 0.091 LSB
+     - 0.065 LSB
+     - 0.040 LSB
+     - 0.096 LSB
      - extracted
    * - share_first_level
      - 0.05 LSB
-     - **0.084 LSB**
+     - **0.083 LSB**
      - **0.087 LSB**
-     - **0.051 LSB**
+     - 0.047 LSB
      - extracted
    * - share_trial_levels
      - 0.25 LSB
-     - **0.273 LSB**
-     - **0.379 LSB**
-     - **0.333 LSB**
+     - 0.233 LSB
+     - **0.399 LSB**
+     - **0.262 LSB**
      - extracted
+   * - share_trial_levels_skewed, controls over the routed window
+     - 0.25 LSB
+     -
+     - **0.452 LSB**
+     -
+     - extracted
+   * - driver_close_lag, driver_order: Vx close after open, hand-over in the pair
+     - 0.6 ns, 0 ns or more
+     - 0.89, 0.088 ns
+     - 1.25, 0.116 ns
+     - 0.73, 0.080 ns
+     - schematic
+   * - control_spread, unit and hold controls' arrival at the slow Liberty corner
+     - 0.6 ns
+     - 0.55 ns
+     -
+     -
+     - routed
    * - hold_error, held against INP - INN
      - 0.3 LSB
-     - **0.98 LSB**
-     - **0.86 LSB**
-     - **1.15 LSB**
+     - 0.175 LSB
+     - 0.174 LSB
+     - 0.233 LSB
+     - schematic
+   * - hold_drift, held difference from d7 to d0 at full scale
+     - 0.1 LSB
+     - 0.071 LSB
+     - 0.047 LSB
+     - 0.087 LSB
+     - schematic
+   * - held_common_mode, twice its distance from VREF/2
+     - 0.2 LSB
+     - 0.113 LSB
+     - 0.188 LSB
+     - 0.173 LSB
      - schematic
    * - track_settling, hold_settling
      - 0.1 LSB
-     - 0.017, 0.000 LSB
-     - 0.062, 0.000 LSB
-     - 0.005, 0.007 LSB
+     - 0.025, 0.000 LSB
+     - 0.086, 0.001 LSB
+     - 0.007, 0.001 LSB
      - schematic
-   * - hold_short_leakage
+   * - hold_short_leakage, the larger hold tie
      - 1.5 nA
-     - 0.006 nA
      - 0.002 nA
-     - 0.27 nA
+     - 0.001 nA
+     - 0.016 nA
      - schematic
    * - sampling_order, tracking_order
      - 0 ns or more
-     - 0.35, 0.40 ns
-     - 0.59, 0.65 ns
-     - 0.28, 0.32 ns
+     - 0.35, 0.45 ns
+     - 0.59, 0.74 ns
+     - 0.27, 0.13 ns
      - schematic
    * - sampler_stress, worst 1.8 V device pair
      - 1.98 V
-     - 1.90 V
-     - 1.71 V
-     - **2.08 V**
+     - 1.89 V
+     - 1.75 V
+     - **2.09 V**
      - schematic
    * - track_bus_dip
      - -0.1 V or more
-     - -0.067 V
-     - -0.049 V
-     - -0.085 V
+     - -0.075 V
+     - -0.057 V
+     - -0.090 V
      - schematic
 
 Runs:
 
-A. Clean-clone CI (``HOME= bash .ci/run``, 8 cores) on commit 4b2dbea, 27.2 minutes in all. Its
-   controller is the one restructured to meet 16 MHz (doc/notes/controller-decision-path.md);
-   ``make equivalence`` compared its outputs with the previous controller's at 434,428 instants
-   of about 6,770 frames from the same inputs, with no mismatch. Each figure that the tables
-   take from run A was read from this run's values and logs, and each figure of runs B, D and E
-   reads the same in this run at the precision printed here. The clean-clone CI run on commit
-   07ce525, with the previous controller, gave the same figures at that precision except VREF's
-   share of the power at tt, 20.8 uW where this run gives 20.7 uW.
-B. ``make model-record`` on commit 080dc2e, which runs the model bench at each corner and
-   writes doc/model.rst.
+A. Clean-clone CI (``HOME= bash .ci/run``, 8 cores) on commit 26cd753, 26.8 minutes in all. Each
+   figure that the tables take from run A was read from this run's values and logs. Its routed
+   controller is the one restructured to meet 16 MHz (doc/notes/controller-decision-path.md),
+   built with the controls' output delays by port group; the flow took 873 s on 2 cores and
+   placed 4,407 cells in a 78,871 um2 core.
+B. ``make model-record`` on the tree committed as 5459fe3, which runs the model bench at each
+   corner and writes doc/model.rst, doc/model_levels.csv and the curves; its figures equal run
+   A's at the precision printed here.
 C. ``make offsets`` (doc/offsets.rst) on commit 6528bd3 for ss_cold and ff_hot; the row itself is
-   held at tt.
-D. ``signoff sim signoff/sar_adc.toml logic --corner tt`` on commit d8c2b89.
-E. ``signoff sim signoff/sar_adc.toml flow --corner tt`` on commit d8c2b89, where the flow took
-   669 s on 2 cores and placed 4,407 cells (35,152 um2) in a 78,871 um2 core; logic_power at
-   ss_cold and ff_hot from ``signoff sim signoff/sar_adc.toml flow -j 3`` on commit 080dc2e,
-   whose three runs shared one build of the same routed block and gave the same tt figures.
-F. ``signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30`` on the deck of
-   commit 6528bd3.
+   held at tt, where run A gives 3.91 mV.
 
 Power
 -----
 
-At tt and 1 MS/s the macro draws 12.0 uW from VDD and 20.7 uW from VREF, 32.8 uW in all against the
-40 uW row (run A). VDD covers the bootstrapped samplers, the unit drivers, the shorts, the
-comparator, its latch and the clock gate, and every control input's gate charge is counted once,
-through those driver stages. VREF covers the charge of the DAC units and the flipped hold units,
-which with the nearest-rail preset is about 14 Cu VREF a conversion. At ss_cold the split is 9.0
-and 23.3 uW, and at ff_hot 19.8 and 18.4 uW, where the drivers' leakage adds to VDD.
+At tt and 1 MS/s the macro draws 15.4 uW from VDD and 20.8 uW from VREF, 36.2 uW in all against the
+40 uW row (run A). VDD covers the bootstrapped samplers, the unit drivers, the hold ties, the Vx
+short, the comparator, its latch and the clock gate, and every control input's gate charge is
+counted once, through those driver stages. VREF covers the charge of the DAC units and the
+flipped hold units, which with the nearest-rail preset is about 14 Cu VREF a conversion. At
+ss_cold the split is 11.6 and 23.4 uW, and at ff_hot 24.9 and 18.5 uW, where leakage adds to VDD.
+The reworked hold path raised VDD by 3.4 uW at tt and by 5.1 uW at ff_hot against the earlier
+design (12.0 and 19.8 uW); the power row holds tt only, and the ff_hot figure is reported.
 
 The controller is reported apart, from its routed netlist with extracted parasitics and the
-activity of a gate-level run of twelve conversions: 588 uW at tt and 16 MHz (run E), over ten
-times the rest of the macro. The registers take 173 uW, the clock tree 148 uW and the other gates
-267 uW; all 236 registers are clocked every cycle. That figure includes the load of every control
-net, which is the gate capacitance of the analog driver stage it feeds.
+activity of a gate-level run of twelve conversions: 588 uW at tt and 16 MHz (run A), over ten
+times the rest of the macro. In the flow run on commit d8c2b89, which gave the same total, the
+registers took 173 uW, the clock tree 148 uW and the other gates 267 uW; all 236 registers are
+clocked every cycle. That figure includes the load of every control net, which is the gate
+capacitance of the analog driver stage it feeds.
 
 Area
 ----
@@ -383,21 +407,21 @@ Area
      - 37,149 um2
      - drawn, 214.86 by 172.90 um (``make layout``)
    * - hold arrays, 56 units
-     - about 37,100 um2
-     - not drawn; the DAC arrays' pitch assumed
-   * - unit switches, drivers, samplers, shorts, comparator, latch and clock gate (1,814 MOSFETs)
-     - about 13,000 um2
-     - not drawn; 4,400 um2 of device footprint (W + 0.9 um by L + 1.2 um each), times 3 for wiring
+     - about 37,400 um2
+     - not drawn; the DAC arrays' pitch assumed, with the flipped units 15.433 um on a side
+   * - unit switches, drivers, samplers, shorts, comparator, latch and clock gate (1,998 MOSFETs)
+     - about 15,600 um2
+     - not drawn; 5,213 um2 of device footprint (W + 0.9 um by L + 1.2 um each), times 3 for wiring
    * - controller
      - 78,871 um2
-     - routed core of the stock flow (run E)
+     - routed core of the stock flow (run A)
    * - macro
-     - about 166,000 um2
+     - about 169,000 um2
      - sum of the lines above, before the blocks are placed together
 
 The controller's core is at 40% utilisation and almost half of the macro; at 30% its switch
 controls missed the slow corner on longer wires (doc/notes/controller-decision-path.md). The plan gave the DAC and hold arrays together 0.06 mm2. At the drawn pitch they take about
-0.074 mm2, which stands in signoff/pending until the hold arrays are drawn.
+0.075 mm2, which stands in signoff/pending until the hold arrays are drawn.
 
 Curves
 ------

@@ -220,7 +220,7 @@ says plainly where that test or the fix itself is not built yet.
        hold_driver, vx_short, clock_gate), and its gate charge is counted once, as the nets' load
        in the controller's logic power, not in the macro's power row.
      - logic_power from the flow bench, with the load of every control net: 588 uW at tt and
-       16 MHz (doc/datasheet.rst, run E), reported.
+       16 MHz (doc/datasheet.rst, run A), reported.
    * - 27
      - The hold and Vx shorts leaked 2.05 nA at ff_hot between the full-scale levels.
      - minor
@@ -322,9 +322,9 @@ says plainly where that test or the fix itself is not built yet.
 Findings still open
 -------------------
 
-Every fix above is in the design, but the rows that judge nine of the findings still miss at one
-corner or more, or at a crossing. Each stands in signoff/pending with its best figure, and
-doc/attempts.rst records what was tried.
+The rows that judge these findings still miss at one corner or more, or at a crossing, or their
+fix is not built yet. Each stands in signoff/pending with its best figure, and doc/attempts.rst
+records what was tried. The figures are from the clean-clone CI run on commit 26cd753.
 
 .. list-table::
    :header-rows: 1
@@ -333,25 +333,32 @@ doc/attempts.rst records what was tried.
    * - #
      - What still misses
      - Pending row
-   * - 3, 20
-     - dac_levels at tt (0.59 LSB) and ff_hot (0.78 LSB); cp_ratio meets 0.1 at the corners but
-       not the plan's 0.07, and reaches 0.107 at ss with low capacitors
+   * - 3, 20, 30, 31, 41
+     - dac_levels at tt (0.58 LSB) and ff_hot (0.76 LSB); cp_ratio meets 0.1 at the corners but
+       not the plan's 0.07, and reaches 0.107 at ss with low capacitors; the endpoint, injection
+       and antiphase work is not built
      - sar_adc:spec:dac_levels, crossing_cp_ratio
-   * - 5
-     - comparator_threshold at ff_hot (0.151 LSB), and the tester's view of the test mode
-     - sar_adc:spec:comparator_threshold, tester_view
-   * - 13, 18
-     - share_trial_levels at every corner (0.27 to 0.38 LSB)
-     - sar_adc:spec:share_trial_levels
+   * - 5, 36
+     - comparator_threshold at tt (0.214 LSB) and ff_hot (0.328 LSB), now with the hold node the
+       heavier one; the hold arrays are not drawn
+     - sar_adc:spec:comparator_threshold, array_area
+   * - 13, 18, 32, 40
+     - share_trial_levels at ss_cold (0.399 LSB) and ff_hot (0.262 LSB), and with the controls
+       skewed at ss_cold (0.452 LSB)
+     - sar_adc:spec:share_trial_levels, sar_adc:spec:share_trial_levels_skewed
    * - 15
-     - share_first_level at every corner (0.05 to 0.09 LSB)
+     - share_first_level at tt (0.083 LSB) and ss_cold (0.087 LSB)
      - sar_adc:spec:share_first_level
-   * - 23
-     - hold_error at every corner (0.86 to 1.15 LSB)
-     - sar_adc:spec:hold_error
-   * - 24
-     - sampler_stress at ff_hot (2.08 V)
-     - sar_adc:spec:sampler_stress
-   * - 27
-     - hold_short_leakage at ss, 1.62 V, 105 C (3.47 nA)
-     - crossing_hold_short_leakage
+   * - 24, 35
+     - sampler_stress at ff_hot (2.087 V), and 1.8 V devices of the hold driver up to 2.24 V
+     - sar_adc:spec:sampler_stress, front_end_stress
+   * - 28, 34, 37
+     - the converter's own transitions on transistors, and the tester's view against them
+     - transitions_record, tester_view
+   * - 29
+     - track_settling at ss, 1.62 V, 105 C (0.103 LSB) since the flipped bottoms reach the other
+       input through the shared switch
+     - crossing_track_settling
+   * - 33, 42
+     - the controller's power, 588 uW at tt and 16 MHz, reported only
+     - none yet: the row comes with the controller designed for power

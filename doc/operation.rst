@@ -28,10 +28,11 @@ FORCE are taken at cycle 0.
 Sampling
 --------
 
-The falling edge of cycle 2 is the sampling instant, after 312 ns of tracking. The hold driver
-opens the bottom-plate switches first (the direct units' bottom switches and the flipped units'
-VREF switches), then the track gates, then grounds every bottom plate and joins the 28 tops of
-each side. Charge conservation leaves vhp = (INP + VREF - INN)/2 = 1.15 V and
+While tracking, each bare hold node is tied to its own side's track bus, so it stores its own
+input like a direct unit. The falling edge of cycle 2 is the sampling instant, after 312 ns of
+tracking. The hold driver opens the bottom-plate switches first (the direct units' bottom
+switches and the flipped units' VREF switches) with the two hold ties, then the track gates, then
+grounds every bottom plate and joins the 28 tops of each side. Charge conservation leaves vhp = (INP + VREF - INN)/2 = 1.15 V and
 vhn = (INN + VREF - INP)/2 = 0.35 V for our input, so the held difference is INP - INN = 0.80 V
 about a common mode of VREF/2. The short between Vxp and Vxn opens on the same edge. The hold
 node then has 94 ns to settle before d7.
@@ -49,8 +50,11 @@ units holding the present level with C_B/2 units holding the stored endpoint, wi
 
    V(n) = [ (C_B/2) (V(n-1) + V(stored)) + Cp V(n-1) ] / (C_B + Cp)
 
-in units of Cu. The hold units leave the hold node in step (14, 4, 4, 2 and 2 a side), so both
-inputs of each competing comparator pair see the same capacitance at every decision.
+in units of Cu. The hold units leave in step (14, 4, 4, 2 and 2 a side) by their bottom plates:
+a group's ground switches open and its tops stay joined until tracking. The ground switches'
+sources sit at 0 V, so the charge they leave on the floating plates is the same whatever the
+signal and on both sides, and the held difference stays within 0.1 LSB of its value at d7. The
+released units then add only their floating bottoms, in series with Cu, to the hold node.
 
 Balanced release
 ----------------
@@ -85,7 +89,7 @@ Reset
 -----
 
 RST_N asserts at once and is released on a falling edge into cycle 12. While it is asserted the
-samplers and hold units sit in hold with the hold short closed, so the bootstrap capacitors
+samplers and hold units sit in hold with the hold ties closed, so the bootstrap capacitors
 charge, and the first frame after release gets its full track phase. DONE stays low until a
 frame has run through its decisions. The controller reads DEC only on the falling edge of a cycle
 in which comp_en was high, so DEC keeps its reset value until the first decision and CODE until

@@ -24,3 +24,5 @@ modes, which turns into a decision error: the conversion deck at tt with 62 fF r
 (INN at 0 V) as 143, 7 LSB off. It was not kept (doc/attempts.rst), and the row stays in
 signoff/pending. A replica that keeps the direct and flipped units equal, or less top-plate
 parasitic on the drawn DAC units, is what is left to try.
+
+Since the hold groups leave by their bottom plates (for the hold drift row), every hold top stays on the hold node until tracking, with its own parasitic and its floating bottom in series with Cu, while the released DAC units leave Vx through their gates. At the last decisions the hold node now carries about 150 to 200 fF more than Vx, and the figure moved the other way: 0.214 LSB at tt, 0.144 LSB at ss_cold and 0.328 LSB at ff_hot (clean-clone CI on 26cd753). Cp on Vx stays where it is, so the levers left are the drawn hold arrays, whose parasitics then come from extraction, and a smaller kick from the comparator's input pair.
