@@ -66,97 +66,121 @@ netlist named in its row, and a row that misses its limit is listed in signoff/p
    * - sampler
      - ss, 1.62 V, 105 C
      - sampler_stress
-     - 1.698 V
+     - 1.786 V
      - schematic
      - ``signoff sim signoff/sar_adc.toml sampler_stress --corner ss_cold --at temp=105``
    * - sampler
      - ss, 1.62 V, 105 C
      - track_bus_dip
-     - -0.04527 V
+     - -0.04984 V
      - schematic
      - ``signoff sim signoff/sar_adc.toml sampler_stress --corner ss_cold --at temp=105``
    * - sampler
      - ff, 1.62 V, -40 C
      - sampler_stress
-     - 1.729 V
+     - 1.806 V
      - schematic
      - ``signoff sim signoff/sar_adc.toml sampler_stress --corner ff_hot --at vdd=1.62 --at temp=-40``
    * - sampler
      - ff, 1.62 V, -40 C
      - track_bus_dip
-     - -0.06749 V
+     - -0.07695 V
      - schematic
      - ``signoff sim signoff/sar_adc.toml sampler_stress --corner ff_hot --at vdd=1.62 --at temp=-40``
    * - sampler
      - ss, 1.62 V, -40 C, passives low
      - sampler_stress
-     - 1.717 V
+     - 1.749 V
      - schematic
      - ``signoff sim crossings/sar_adc.toml sampler_stress --corner ss_low_passives``
    * - sampler
      - ss, 1.62 V, -40 C, passives low
      - track_bus_dip
-     - -0.05622 V
+     - -0.06336 V
      - schematic
      - ``signoff sim crossings/sar_adc.toml sampler_stress --corner ss_low_passives``
    * - sampler
      - ff, 1.98 V, 105 C, passives high
      - sampler_stress
-     - 2.075 V
+     - 2.078 V
      - schematic
      - ``signoff sim crossings/sar_adc.toml sampler_stress --corner ff_high_passives``
    * - sampler
      - ff, 1.98 V, 105 C, passives high
      - track_bus_dip
-     - -0.07451 V
+     - -0.08055 V
      - schematic
      - ``signoff sim crossings/sar_adc.toml sampler_stress --corner ff_high_passives``
    * - hold units and driver
      - ss, 1.62 V, 105 C
      - hold_error
-     - 0.9643 LSB
+     - 0.2682 LSB
+     - schematic
+     - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ss_cold --at temp=105``
+   * - hold units and driver
+     - ss, 1.62 V, 105 C
+     - hold_drift
+     - 0.01311 LSB
+     - schematic
+     - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ss_cold --at temp=105``
+   * - hold units and driver
+     - ss, 1.62 V, 105 C
+     - held_common_mode
+     - 0.1243 LSB
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ss_cold --at temp=105``
    * - hold units and driver
      - ss, 1.62 V, 105 C
      - track_settling
-     - 0.07281 LSB
+     - 0.1033 LSB
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ss_cold --at temp=105``
    * - hold units and driver
      - ss, 1.62 V, 105 C
      - hold_settling
-     - 0.0002731 LSB
+     - 0.0001024 LSB
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ss_cold --at temp=105``
    * - hold units and driver
      - ss, 1.62 V, 105 C
      - hold_short_leakage
-     - 3.471 nA
+     - 0.1596 nA
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ss_cold --at temp=105``
    * - hold units and driver
      - ss, 1.62 V, 105 C
      - sampling_order
-     - 0.5 ns
+     - 0.499 ns
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ss_cold --at temp=105``
    * - hold units and driver
      - ss, 1.62 V, 105 C
      - tracking_order
-     - 0.595 ns
+     - 0.657 ns
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ss_cold --at temp=105``
    * - hold units and driver
      - ff, 1.62 V, -40 C
      - hold_error
-     - 1.092 LSB
+     - 0.1954 LSB
+     - schematic
+     - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ff_hot --at vdd=1.62 --at temp=-40``
+   * - hold units and driver
+     - ff, 1.62 V, -40 C
+     - hold_drift
+     - 0.07069 LSB
+     - schematic
+     - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ff_hot --at vdd=1.62 --at temp=-40``
+   * - hold units and driver
+     - ff, 1.62 V, -40 C
+     - held_common_mode
+     - 0.1002 LSB
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ff_hot --at vdd=1.62 --at temp=-40``
    * - hold units and driver
      - ff, 1.62 V, -40 C
      - track_settling
-     - 0.004065 LSB
+     - 0.006318 LSB
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ff_hot --at vdd=1.62 --at temp=-40``
    * - hold units and driver
@@ -168,91 +192,115 @@ netlist named in its row, and a row that misses its limit is listed in signoff/p
    * - hold units and driver
      - ff, 1.62 V, -40 C
      - hold_short_leakage
-     - 0.02802 nA
+     - 0.003169 nA
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ff_hot --at vdd=1.62 --at temp=-40``
    * - hold units and driver
      - ff, 1.62 V, -40 C
      - sampling_order
-     - 0.392 ns
+     - 0.391 ns
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ff_hot --at vdd=1.62 --at temp=-40``
    * - hold units and driver
      - ff, 1.62 V, -40 C
      - tracking_order
-     - 0.438 ns
+     - 0.505 ns
      - schematic
      - ``signoff sim signoff/sar_adc.toml hold_sampling --corner ff_hot --at vdd=1.62 --at temp=-40``
    * - hold units and driver
      - ss, 1.62 V, -40 C, passives low
      - hold_error
-     - 1.046 LSB
+     - 0.1115 LSB
+     - schematic
+     - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ss_low_passives``
+   * - hold units and driver
+     - ss, 1.62 V, -40 C, passives low
+     - hold_drift
+     - 0.05751 LSB
+     - schematic
+     - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ss_low_passives``
+   * - hold units and driver
+     - ss, 1.62 V, -40 C, passives low
+     - held_common_mode
+     - 0.0628 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ss_low_passives``
    * - hold units and driver
      - ss, 1.62 V, -40 C, passives low
      - track_settling
-     - 0.006512 LSB
+     - 0.01006 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ss_low_passives``
    * - hold units and driver
      - ss, 1.62 V, -40 C, passives low
      - hold_settling
-     - 3.413e-05 LSB
+     - 5.12e-05 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ss_low_passives``
    * - hold units and driver
      - ss, 1.62 V, -40 C, passives low
      - hold_short_leakage
-     - 0.002025 nA
+     - 0.001468 nA
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ss_low_passives``
    * - hold units and driver
      - ss, 1.62 V, -40 C, passives low
      - sampling_order
-     - 0.594 ns
+     - 0.592 ns
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ss_low_passives``
    * - hold units and driver
      - ss, 1.62 V, -40 C, passives low
      - tracking_order
-     - 0.652 ns
+     - 0.735 ns
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ss_low_passives``
    * - hold units and driver
      - ff, 1.98 V, 105 C, passives high
      - hold_error
-     - 0.9378 LSB
+     - 0.2507 LSB
+     - schematic
+     - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ff_high_passives``
+   * - hold units and driver
+     - ff, 1.98 V, 105 C, passives high
+     - hold_drift
+     - 0.07175 LSB
+     - schematic
+     - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ff_high_passives``
+   * - hold units and driver
+     - ff, 1.98 V, 105 C, passives high
+     - held_common_mode
+     - 0.1092 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ff_high_passives``
    * - hold units and driver
      - ff, 1.98 V, 105 C, passives high
      - track_settling
-     - 0.04496 LSB
+     - 0.06258 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ff_high_passives``
    * - hold units and driver
      - ff, 1.98 V, 105 C, passives high
      - hold_settling
-     - 0.005598 LSB
+     - 0.000512 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ff_high_passives``
    * - hold units and driver
      - ff, 1.98 V, 105 C, passives high
      - hold_short_leakage
-     - 0.2788 nA
+     - 0.01609 nA
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ff_high_passives``
    * - hold units and driver
      - ff, 1.98 V, 105 C, passives high
      - sampling_order
-     - 0.281 ns
+     - 0.269 ns
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ff_high_passives``
    * - hold units and driver
      - ff, 1.98 V, 105 C, passives high
      - tracking_order
-     - 0.324 ns
+     - 0.126 ns
      - schematic
      - ``signoff sim crossings/sar_adc.toml hold_sampling --corner ff_high_passives``
    * - DAC array, drawn
@@ -282,48 +330,48 @@ netlist named in its row, and a row that misses its limit is listed in signoff/p
    * - DAC drivers and switches, shorts, clock gate
      - ss, 1.62 V, 105 C
      - dac_levels
-     - 0.5271 LSB
+     - 0.5191 LSB
      - schematic
      - ``signoff sim signoff/sar_adc.toml dac_levels --corner ss_cold --at temp=105``
    * - DAC drivers and switches, shorts, clock gate
      - ss, 1.62 V, 105 C
      - dac_gain_error
-     - -0.2238 LSB
+     - -0.2156 LSB
      - schematic
      - ``signoff sim signoff/sar_adc.toml dac_levels --corner ss_cold --at temp=105``
    * - DAC drivers and switches, shorts, clock gate
      - ff, 1.62 V, -40 C
      - dac_levels
-     - 0.6569 LSB
+     - 0.634 LSB
      - schematic
      - ``signoff sim signoff/sar_adc.toml dac_levels --corner ff_hot --at vdd=1.62 --at temp=-40``
    * - DAC drivers and switches, shorts, clock gate
      - ff, 1.62 V, -40 C
      - dac_gain_error
-     - -0.2347 LSB
+     - -0.2517 LSB
      - schematic
      - ``signoff sim signoff/sar_adc.toml dac_levels --corner ff_hot --at vdd=1.62 --at temp=-40``
    * - DAC drivers and switches, shorts, clock gate
      - ss, 1.62 V, -40 C, passives low
      - dac_levels
-     - 0.5319 LSB
+     - 0.5211 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml dac_levels --corner ss_low_passives``
    * - DAC drivers and switches, shorts, clock gate
      - ss, 1.62 V, -40 C, passives low
      - dac_gain_error
-     - -0.1053 LSB
+     - -0.1541 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml dac_levels --corner ss_low_passives``
    * - DAC drivers and switches, shorts, clock gate
      - ff, 1.98 V, 105 C, passives high
      - dac_levels
-     - 0.6201 LSB
+     - 0.6054 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml dac_levels --corner ff_high_passives``
    * - DAC drivers and switches, shorts, clock gate
      - ff, 1.98 V, 105 C, passives high
      - dac_gain_error
-     - -0.09874 LSB
+     - -0.0968 LSB
      - schematic
      - ``signoff sim crossings/sar_adc.toml dac_levels --corner ff_high_passives``

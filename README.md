@@ -82,7 +82,7 @@ The model rows come from the model bench (`model/bench.py`), which simulates at 
 
 | Record | What it shows |
 |---|---|
-| doc/crossings.rst | each block's shortest bench at ss with 1.62 V and 105 C, ff with 1.62 V and -40 C, and passives against transistors, recorded before the hold path was reworked and not rerun since; cp_ratio reaches 0.107 at ss with low capacitors, listed in `signoff/pending`, and the reworked hold path reads track_settling 0.103 LSB at ss with 105 C, listed too |
+| doc/crossings.rst | each block's shortest bench at ss with 1.62 V and 105 C, ff with 1.62 V and -40 C, and passives against transistors (`make crossings` on ebf673b); cp_ratio reaches 0.107 at ss with low capacitors and track_settling 0.103 LSB at ss with 105 C, both listed in `signoff/pending` |
 | doc/offsets.rst | the 30 offset seeds at ss_cold (4.00 mV sigma) and ff_hot (3.99 mV sigma) |
 | doc/model.rst | the model bench at the three corners, with the transistor and model test-mode levels in doc/model_levels.csv and the datasheet's curves |
 | doc/tester_view.rst | codes 0, 31, 32, 191 and 192 as a tester finds them on the whole macro at tt, recorded before the hold path was reworked; each had one clean transition, 0.20 to 0.70 LSB from Vxp - Vxn read in reset against the 0.15 LSB that a tester needs, listed in `signoff/pending`; the transitions record that replaces it is not built yet |
