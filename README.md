@@ -106,7 +106,7 @@ The tests (the generated netlists, the MOSFET count, the model's own tests, then
 make test
 ```
 
-and CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone, `HOME= bash .ci/run` took 26.8 minutes (1,606 s: the spec check of sar_adc 1,275 s, its seven planted faults 298 s) on 8 cores on commit 26cd753, run A of the datasheet, and ended SIGNOFF OPEN for sar_adc, with the rows of `signoff/pending` open and every fault caught, and SIGNOFF PASS for dac_array; the routed controller's build beside it took 873 s on 2 cores. On commit 84fff18, before the hold path was reworked, it took 27.9 minutes (1,674 s).
+and CI runs `.ci/run`, which installs what it needs and calls `make test`. On a clean clone, `HOME= bash .ci/run` took 26.8 minutes (1,606 s: the spec check of sar_adc 1,275 s, its seven planted faults 298 s) on 8 cores on commit 26cd753, run A of the datasheet, and ended SIGNOFF OPEN for sar_adc, with the rows of `signoff/pending` open and every fault caught, and SIGNOFF PASS for dac_array; the routed controller's build beside it took 873 s on 2 cores. On commit 114eea4, whose tree the head repeats, it took 30.1 minutes (1,805 s: spec 1,447 s, faults 322 s) with every figure the same, and on 9fbdb17, which only moved the share rows and was reverted, 31.9 minutes (1,911 s: spec 1,517 s, faults 360 s), the converter decks alone taking 1,442 to 1,486 s. Both are over the 30-minute aim, which stands in `signoff/pending`. On commit 84fff18, before the hold path was reworked, it took 27.9 minutes (1,674 s).
 
 Records that are too long for CI are make targets: `make crossings`, `make offsets`, `make tester-view` and `make model-record` each run their benches and rewrite their page in doc/. `make equivalence` runs the controller against its previous implementation cycle for cycle (doc/notes/controller-decision-path.md); it is kept out of `make test` because a later change to the controller may leave the earlier one on purpose.
 
