@@ -33,7 +33,9 @@ Pins
      - 16 MHz, 16 cycles a conversion
    * - RST_N
      - input
-     - asserted low at once, released on a falling edge of CLK
+     - asserted low at once, released on a falling edge of CLK; after power-up it must stay low for
+       at least 2 us once VDD is within its range, while the comparator bias settles
+       (comparator_startup), because a frame that starts sooner can read a wrong code
    * - TEST, FORCE[7:0]
      - inputs
      - test mode and its forced code, taken at cycle 0 of a frame

@@ -318,6 +318,12 @@ says plainly where that test or the fix itself is not built yet.
      - Release by the bottom plate, with a 0.42 um dummy on each 2 um ground nfet for the
        common-mode step (doc/notes/release-dummy-size.md).
      - hold_drift and held_common_mode at every corner; comparator_threshold.
+   * - 43
+     - No user document gave RST_N's low time after power-up, while the comparator bias
+       settles.
+     - moderate
+     - At least 2 us, in the Pins tables and under Reset.
+     - comparator_startup, at most 2 us; the conversion bench holds RST_N 2 us.
 
 Findings still open
 -------------------

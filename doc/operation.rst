@@ -88,9 +88,11 @@ view of the whole macro at tt, with the transition read from the last decision a
 Reset
 -----
 
-RST_N asserts at once and is released on a falling edge into cycle 12. While it is asserted the
-samplers and hold units sit in hold with the hold ties closed, so the bootstrap capacitors
-charge, and the first frame after release gets its full track phase. DONE stays low until a
-frame has run through its decisions. The controller reads DEC only on the falling edge of a cycle
-in which comp_en was high, so DEC keeps its reset value until the first decision and CODE until
-the first DONE.
+RST_N asserts at once and is released on a falling edge into cycle 12. After power-up it must stay
+low for at least 2 us once VDD is within its range, while the comparator bias settles
+(comparator_startup), because a frame that starts sooner can read a wrong code. While it is
+asserted the samplers and hold units sit in hold with the hold ties closed, so the bootstrap
+capacitors charge, and the first frame after release gets its full track phase. DONE stays low
+until a frame has run through its decisions. The controller reads DEC only on the falling edge
+of a cycle in which comp_en was high, so DEC keeps its reset value until the first decision and
+CODE until the first DONE.

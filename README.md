@@ -24,7 +24,7 @@ doc/operation.rst walks through one frame: the preset, the first level, sampling
 | VREF | reference input | 1.5 V from the bench; sets the full scale of each input |
 | INP, INN | analog inputs | 0 to VREF each, pseudo-differential; code 128 is INP = INN |
 | CLK | input | 16 MHz, 16 cycles a conversion |
-| RST_N | input | asserted low at once, released on a falling edge of CLK |
+| RST_N | input | asserted low at once, released on a falling edge of CLK; after power-up it must stay low for at least 2 us once VDD is within its range, while the comparator bias settles (comparator_startup), because a frame that starts sooner can read a wrong code |
 | TEST, FORCE[7:0] | inputs | test mode and the code whose level both arrays build, taken at cycle 0 |
 | CODE[7:0] | output | result of the last frame, updated with DONE |
 | DONE | output | high for one cycle when CODE is new |
